@@ -1,0 +1,3 @@
+.subckt blunc_ind a b l=1n
+L1 a m {l}
+.ends blunc_ind
