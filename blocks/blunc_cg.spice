@@ -1,3 +1,15 @@
+* blunc_cg: common-gate matching stage. M1's source is the input node x (DC 0 V through L0);
+* its gate is driven by the boost stage at -A*v(x) through Cg1, so (1+A)*gm1*Rs = 1 matches
+* the input. R1 is the common-gate drain load, shunt-peaked by L1 (n1 to vdd_cg, outside).
 .subckt blunc_cg x y d1 n1 vb_cg gnd
-XM1 d1 y x gnd sg13_lv_nmos w=10u l=0.13u ng=10
+* M1: gm1 about 5 mS at 0.5 mA, so that (1+A)*gm1 with A = 2.3 plus the input's losses
+* make 20 mS; 12 fingers of 2 um keep Cgs (bootstrapped by 1+A at x) near 20 fF.
+XM1 d1 g1 x gnd sg13_lv_nmos w=24u l=0.13u ng=12
+* Cg1: 1 pF, 30 times M1's gate load (about 60 fF with its Miller share), so v(g1) = 0.97 v(y).
+XCg1 y g1 cap_cmim w=26u l=26u
+* Rg1: 10 kOhm from the bias line; 30 times |1/(w*Cg1)| at 3.1 GHz, and its noise, seen at M1's
+* gate, cancels with M1's own.
+XRg1 vb_cg g1 gnd rppd w=0.5u l=19u b=0
+* R1: 250 ohm, gain R1/Rs = 5 on each drain; noise term Rs/R1 = 0.2. Width 10 um, as R3.
+XR1 d1 n1 gnd rppd w=10u l=9.35u b=0
 .ends blunc_cg

@@ -1,1 +1,37 @@
-* placeholder
+* blunc_sf: the source-follower pair. outp follows d1, outn follows d3, each into a 50 ohm port.
+* Each follower's gate is AC-coupled from its drain node through Csf and returned to vdd_sf
+* through Rg, so each output sits at vdd_sf - Vgs whatever the DC levels of d1 and d3. An nmos
+* sink under each follower takes its gate from vb_sf (the bias block's diode-connected sink
+* replica: same 2 um fingers and L, scaled W) through Rb, decoupled by Cb.
+* Gain a side into 50 ohm:
+*   G = gm / (gm + gmb + gds_f + gds_s + 1/50) * Csf / (Csf + Cin),  Cin = Cgd + Cgs*(1 - G).
+* The pair is symmetric: the n side copies the p side device for device.
+.subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gnd
+* Followers: 60 fingers of 2 um at 2.5 mA. Cin (Cgd + Cgs*(1 - G)) is most of d1's
+* capacitance, and d1's pole (R1 = 250 ohm) bounds the band: 120 um keeps Cin near 100 fF for
+* a gain about 0.03 below a 190 um device's (which put 141 fF on d1 and lost 2 dB of Sds21
+* at 7 GHz). sf bench at tt: gain 0.468 from d1, Cin 97 fF, outputs at 0.55 V.
+XMFP vdd_sf gp outp gnd sg13_lv_nmos w=120u l=0.13u ng=60
+XMFN vdd_sf gn outn gnd sg13_lv_nmos w=120u l=0.13u ng=60
+* Csf: 36.5 x 36.5 um, 2.0 pF, about 20 times Cin (at least 10): 5% divider loss. Top plate (PLUS)
+* on the drain node, so d1's short route lands on the top metal.
+XCSP d1 gp cap_cmim w=36.5u l=36.5u
+XCSN d3 gn cap_cmim w=36.5u l=36.5u
+* Rg: 20 kohm to vdd_sf. Against d1's 225 ohm it loads d1 by 1% and its noise current is
+* 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
+XRGP gp vdd_sf gnd rppd w=0.5u l=38.6u b=0
+XRGN gn vdd_sf gnd rppd w=0.5u l=38.6u b=0
+* Sinks: 15 fingers of 2 um, 2.5 mA each at tt, Vdsat 0.28 V. Narrow to keep gm_s (14.6 mS,
+* whose noise current goes straight into the port) low; wide enough to stay 145 mV beyond
+* Vdsat at ss_cold (output 0.41 V). A replica finger carries 1/15 of a sink.
+XMSP outp sbp gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15
+XMSN outn sbn gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15
+* Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
+* noise off the sink gate at RF.
+XRBP vb_sf sbp gnd rppd w=0.5u l=18u b=0
+XRBN vb_sf sbn gnd rppd w=0.5u l=18u b=0
+* Cb: 18 x 18 um, 0.49 pF. Against the sink's own 40 fF alone, Rb's noise at 5 GHz would
+* match the sink's channel noise; Cb also holds the gate still against the drain's swing.
+XCBP sbp gnd cap_cmim w=18u l=18u
+XCBN sbn gnd cap_cmim w=18u l=18u
+.ends blunc_sf

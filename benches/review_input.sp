@@ -1,0 +1,69 @@
+blunc input review bench: design-review findings R1, R2 and R4 at single frequencies
+* R1: C at x, L0 removed, = Im(Y)/w at 3.1, 5 and 7 GHz (budget 0.6 pF); S11 at the band edges.
+* R2: k = v(g3)/v(x), the Cb3 divider (at least 0.85 planned).
+* R4: the drains' responses v(d1)/v(x) against -v(d3)/v(x), magnitude and phase.
+* Printed as name = value by echo, from node-voltage ratios of one .ac sweep.
+.include $ROOT/blocks/blunc_ind.spice
+.include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc.spice
+.include $ROOT/benches/fixture.inc
+Vs  src 0 dc 0 ac 1
+Rs  src rfin 50
+Rlp po 0 50
+Rln pn 0 50
+.control
+* 40 points 100 MHz apart: index 0 is 3.1 GHz, 19 is 5 GHz, 39 is 7 GHz.
+ac lin 40 3.1e9 7e9
+let zin = 50 * v(rfin) / (v(src) - v(rfin))
+let s11 = db((zin - 50) / (zin + 50))
+let k = mag(v(xdut.xcore.xcs.g3) / v(xdut.xcore.x))
+let h1 = v(xdut.xcore.d1) / v(xdut.xcore.x)
+let h3 = -v(xdut.xcore.d3) / v(xdut.xcore.x)
+let h1m = mag(h1)
+let h3m = mag(h3)
+let bal = db(h1 / h3)
+let dph = 180 / pi * cph(h1 / h3)
+let s11_3g1_db_v = s11[0]
+echo "s11_3g1_db = $&s11_3g1_db_v"
+let s11_7g_db_v = s11[39]
+echo "s11_7g_db = $&s11_7g_db_v"
+let k_5g_v = k[19]
+echo "k_5g = $&k_5g_v"
+let h1_3g1_v = h1m[0]
+echo "h1_3g1 = $&h1_3g1_v"
+let h1_5g_v = h1m[19]
+echo "h1_5g = $&h1_5g_v"
+let h1_7g_v = h1m[39]
+echo "h1_7g = $&h1_7g_v"
+let h3_3g1_v = h3m[0]
+echo "h3_3g1 = $&h3_3g1_v"
+let h3_5g_v = h3m[19]
+echo "h3_5g = $&h3_5g_v"
+let h3_7g_v = h3m[39]
+echo "h3_7g = $&h3_7g_v"
+let drain_balance_3g1_db_v = bal[0]
+echo "drain_balance_3g1_db = $&drain_balance_3g1_db_v"
+let drain_balance_5g_db_v = bal[19]
+echo "drain_balance_5g_db = $&drain_balance_5g_db_v"
+let drain_balance_7g_db_v = bal[39]
+echo "drain_balance_7g_db = $&drain_balance_7g_db_v"
+let drain_phase_3g1_deg_v = dph[0]
+echo "drain_phase_3g1_deg = $&drain_phase_3g1_deg_v"
+let drain_phase_5g_deg_v = dph[19]
+echo "drain_phase_5g_deg = $&drain_phase_5g_deg_v"
+let drain_phase_7g_deg_v = dph[39]
+echo "drain_phase_7g_deg = $&drain_phase_7g_deg_v"
+* L0 removed: its inductance made 1 H and its substrate resistor 1 TOhm (the DC return stays).
+alter @l.xdut.xl0.l1[inductance] = 1
+alter @r.xdut.xl0.rp[resistance] = 1e12
+ac lin 40 3.1e9 7e9
+let yx = (v(src) - v(rfin)) / (50 * v(rfin))
+let cx = 1e15 * imag(yx) / (2 * pi * frequency)
+let cx_3g1_ff_v = cx[0]
+echo "cx_3g1_ff = $&cx_3g1_ff_v"
+let cx_5g_ff_v = cx[19]
+echo "cx_5g_ff = $&cx_5g_ff_v"
+let cx_7g_ff_v = cx[39]
+echo "cx_7g_ff = $&cx_7g_ff_v"
+.endc
+.end
