@@ -65,5 +65,7 @@ let cx_5g_ff_v = cx[19]
 echo "cx_5g_ff = $&cx_5g_ff_v"
 let cx_7g_ff_v = cx[39]
 echo "cx_7g_ff = $&cx_7g_ff_v"
+let cx_max = vecmax(cx)
+echo "cx_max_ff = $&cx_max"
 .endc
 .end

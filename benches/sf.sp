@@ -6,11 +6,12 @@ blunc_sf bench: source-follower pair, 225 ohm drive in antiphase, 50 ohm ports
 * Supply pin vdd_sf fed from {vdd} through a 0 V source that measures the pair's current.
 Vdd vdd 0 {vdd}
 Vsf vdd vdd_sf 0
-* Sink bias: a diode-connected replica of one sink finger (2 um, L 0.13 um), 1/15 of a sink,
-* fed from an ideal bench source (the bias block's mirrored share of iref on chip). 177 uA, not
-* 2.5 mA / 15 = 167 uA, gives 2.5 mA a side at tt: the replica sits at Vds = Vgs = 0.78 V, the
-* sink at the output's 0.59 V, and DIBL takes the difference.
-Iref vdd vb_sf 177u
+* Sink bias: a diode-connected replica of one sink finger (2 um, L 0.13 um), 1/20 of a sink,
+* fed from an ideal bench source (the bias block's mirrored share of iref on chip). 132 uA, not
+* 2.5 mA / 20 = 125 uA, gives about 2.5 mA a side at tt: this plain replica sits at
+* Vds = Vgs, the sink at the output, and DIBL takes the difference (the bias block holds its
+* replica's drain at the output's level instead).
+Iref vdd vb_sf 132u
 XMR vb_sf vb_sf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 * Device under test; Vid1 measures the current into the d1 port (input admittance).
 XDUT d1x d3 outp outn vb_sf vdd_sf 0 blunc_sf

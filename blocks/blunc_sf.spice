@@ -21,11 +21,11 @@ XCSN d3 gn cap_cmim w=36.5u l=36.5u
 * 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
 XRGP gp vdd_sf gnd rppd w=0.5u l=38.6u b=0
 XRGN gn vdd_sf gnd rppd w=0.5u l=38.6u b=0
-* Sinks: 15 fingers of 2 um, 2.5 mA each at tt, Vdsat 0.28 V. Narrow to keep gm_s (14.6 mS,
-* whose noise current goes straight into the port) low; wide enough to stay 145 mV beyond
-* Vdsat at ss_cold (output 0.41 V). A replica finger carries 1/15 of a sink.
-XMSP outp sbp gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15
-XMSN outn sbn gnd gnd sg13_lv_nmos w=30u l=0.13u ng=15
+* Sinks: 20 fingers of 2 um, 2.5 mA each at tt. Narrow keeps gm_s (whose noise current goes
+* straight into the port) low; 20 fingers, not 15, so that the bias block's one-finger replica
+* carries 125 uA (1/20) and the bias stays within its 0.4 mA, and Vdsat is lower at ss_cold.
+XMSP outp sbp gnd gnd sg13_lv_nmos w=40u l=0.13u ng=20
+XMSN outn sbn gnd gnd sg13_lv_nmos w=40u l=0.13u ng=20
 * Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
 * noise off the sink gate at RF.
 XRBP vb_sf sbp gnd rppd w=0.5u l=18u b=0

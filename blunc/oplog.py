@@ -32,7 +32,11 @@ What counts as 'did not converge on its own' (any one fails the run):
 - any failed continuation step ('gmin stepping failed' in its dynamic, true and
   spice3 forms, 'Last gmin step failed', 'source stepping failed');
 - a singular matrix ('singular matrix: check node ...', 'LU Decomposition
-  Failed - SINGULAR', 'KLU Matrix is SINGULAR'): a node without a DC path;
+  Failed - SINGULAR', 'KLU Matrix is SINGULAR'): a node without a DC path, or
+  a Newton step that could not be solved; except the warning 'singular matrix:
+  check node ...' when ngspice's gmin or source stepping that it starts next
+  completes (the kit's rppd model gives a node no conductance at the first
+  iteration of some corners; the stepping then reaches a converged DC solution);
 - non-convergence ('DC solution failed', 'iteration limit', 'Too many
   iterations without convergence', 'non-convergence', 'no convergence');
 - 'Timestep too small' (an operating point or a transient that gave up);
@@ -79,12 +83,32 @@ STEPPING = ((r"starting (dynamic |true |spice3 )?(gmin|source) stepping",
              "the operating point needed gmin or source stepping"),)
 
 
+# The warning a completed stepping recovers from, and the lines that tell the stepping's end.
+RECOVERABLE = r"warning: singular matrix:\s+check node"
+COMPLETED = r"(gmin|source) stepping completed"
+ENDED = r"stepping failed|transient op|no\. of data rows|doing analysis"
+
+
+def _recovered(lines: list[str], index: int) -> bool:
+    """Whether the singular-matrix warning at lines[index] is followed by a completed
+    gmin or source stepping before the stepping fails or the analysis ends."""
+    for line in lines[index + 1:]:
+        if re.search(COMPLETED, line, re.IGNORECASE):
+            return True
+        if re.search(ENDED, line, re.IGNORECASE):
+            return False
+    return False
+
+
 def problems(text: str, strict: bool = False) -> list[tuple[str, str]]:
     """(line, why) for each line of the log that fails the run."""
     rules = FAILURES + (STEPPING if strict else ())
     found = []
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
         if line.lstrip().lower().startswith("circuit:"):
+            continue
+        if not strict and re.search(RECOVERABLE, line, re.IGNORECASE) and _recovered(lines, index):
             continue
         for pattern, why in rules:
             if re.search(pattern, line, re.IGNORECASE):

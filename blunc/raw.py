@@ -85,6 +85,7 @@ class Plot:
 
 def _aliases(name: str):
     """The names under which ngspice may have written one vector."""
+    yield name.lower()
     key = re.sub(r"\s+", "", name.lower())
     yield key
     voltage = re.fullmatch(r"v\(([^,()]+)\)", key)
@@ -99,8 +100,14 @@ def _aliases(name: str):
         yield f"v({key})"
 
 
-def read(path) -> list[Plot]:
-    """Every plot of the raw file at path, in file order."""
+def read(path, duplicates: str = "refuse") -> list[Plot]:
+    """Every plot of the raw file at path, in file order.
+
+    A plot that names a variable twice is refused, unless duplicates is "number":
+    then the second copy is read as 'name#2', the third as 'name#3' (ngspice's
+    per-device noise vectors of the PSP model name their flicker term twice)."""
+    if duplicates not in ("refuse", "number"):
+        raise ValueError(f"duplicates must be 'refuse' or 'number', not {duplicates!r}")
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -108,7 +115,7 @@ def read(path) -> list[Plot]:
         raise RawFileError(f"{path}: can't read: {error.strerror}") from None
     plots, position = [], 0
     while data[position:].strip():
-        plot, position = _read_plot(data, position, str(path))
+        plot, position = _read_plot(data, position, str(path), duplicates)
         plots.append(plot)
     if not plots:
         raise RawFileError(f"{path}: empty file, no plot")
@@ -151,7 +158,7 @@ def _count(text: str, what: str, source: str) -> int:
     return int(text)
 
 
-def _read_plot(data: bytes, position: int, source: str) -> tuple[Plot, int]:
+def _read_plot(data: bytes, position: int, source: str, duplicates: str = "refuse") -> tuple[Plot, int]:
     start = position
     header: dict[str, str] = {}
     names: list[str] = []
@@ -181,15 +188,23 @@ def _read_plot(data: bytes, position: int, source: str) -> tuple[Plot, int]:
                 raise RawFileError(f"{source}: malformed header: no variables")
             for index in range(count):
                 line, position = _line(data, position, source)
-                words = line.split()
+                # ngspice writes '<tab>index<tab>name<tab>type[<tab>...]'; a name may hold
+                # spaces (noise vectors such as 'onoise_r1_body thermal noise').
+                words = [word.strip() for word in line.split("\t") if word.strip()] if "\t" in line else line.split()
                 if len(words) < 3 or words[0] != str(index):
                     raise RawFileError(f"{source}: malformed variable line {index}: '{line[:60]}'")
                 if any(word.lower().startswith("dims=") for word in words[3:]):
                     raise RawFileError(f"{source}: variable '{words[1]}' has its own dimensions; not read")
-                names.append(words[1].lower())
+                name = words[1].lower()
+                if name in names:
+                    if duplicates == "refuse":
+                        raise RawFileError(f"{source}: a variable is named twice in plot '{header.get('plotname')}': '{name}'")
+                    copy = 2
+                    while f"{name}#{copy}" in names:
+                        copy += 1
+                    name = f"{name}#{copy}"
+                names.append(name)
                 types.append(words[2].lower())
-            if len(set(names)) != len(names):
-                raise RawFileError(f"{source}: a variable is named twice in plot '{header.get('plotname')}'")
         if key in ("binary", "values"):
             break
     for needed in ("plotname", "flags", "no. variables", "no. points", "variables"):

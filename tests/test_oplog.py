@@ -67,3 +67,34 @@ def test_an_empty_or_missing_log_fails(tmp_path):
         oplog.check_file(tmp_path / "run.log")
     with pytest.raises(oplog.OpLogError, match="can't read"):
         oplog.check_file(tmp_path / "absent.log")
+
+
+# A singular first Newton step that dynamic gmin stepping recovers from (as ngspice 45
+# printed it for the whole macro at ss_hot), and the same warning with no recovery.
+RECOVERED = """Using SPARSE 1.3 as Direct Linear Solver
+Warning: singular matrix:  check node xdut.xcore.xboost.g2
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+No. of Data Rows : 40
+"""
+NOT_RECOVERED = """Using SPARSE 1.3 as Direct Linear Solver
+Warning: singular matrix:  check node xdut.xcore.xboost.g2
+
+No. of Data Rows : 40
+"""
+
+
+def test_a_singular_step_that_gmin_stepping_recovers_passes_unless_strict():
+    oplog.check(RECOVERED)
+    with pytest.raises(oplog.OpLogError, match="singular"):
+        oplog.check(RECOVERED, strict=True)
+
+
+def test_a_singular_matrix_that_nothing_recovers_fails():
+    with pytest.raises(oplog.OpLogError, match="singular"):
+        oplog.check(NOT_RECOVERED)
+    failed = NOT_RECOVERED.replace("\nNo. of", "\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNo. of")
+    with pytest.raises(oplog.OpLogError):
+        oplog.check(failed)

@@ -112,3 +112,30 @@ def test_arrays_are_read_only(run_deck):
     plot = raw.read_plot(run_deck("rc_load.sp") / "sp.raw", "s_1_1")
     with pytest.raises(ValueError):
         plot["s_1_1"][0] = 0
+
+
+def _ascii_plot(names):
+    """A one-point ASCII plot whose variables carry the names given (the scale first)."""
+    lines = ["Title: names", "Date: today", "Plotname: Noise Spectral Density Curves",
+             "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", " 0\t" + "\n\t".join(str(float(index + 1)) for index in range(len(names)))]
+    return ("\n".join(lines) + "\n").encode()
+
+
+def test_a_name_with_spaces_is_read_whole(tmp_path):
+    path = tmp_path / "spaces.raw"
+    path.write_bytes(_ascii_plot(["frequency", "onoise_r1_body thermal noise", "onoise_r1_body 1/f noise"]))
+    plot = raw.read(path)[0]
+    assert plot.variables == ("frequency", "onoise_r1_body thermal noise", "onoise_r1_body 1/f noise")
+    assert plot["onoise_r1_body 1/f noise"][0] == 3.0
+
+
+def test_a_name_given_twice_is_refused_unless_numbered(tmp_path):
+    path = tmp_path / "twice.raw"
+    path.write_bytes(_ascii_plot(["frequency", "onoise_m1_flicker", "onoise_m1_flicker"]))
+    with pytest.raises(raw.RawFileError, match="named twice"):
+        raw.read(path)
+    plot = raw.read(path, duplicates="number")[0]
+    assert plot.variables == ("frequency", "onoise_m1_flicker", "onoise_m1_flicker#2")
+    assert plot["onoise_m1_flicker#2"][0] == 3.0
