@@ -43,7 +43,35 @@ the two drains while the common-gate device's channel noise appears in phase and
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the **schematic** (the five blocks, estimated wire loads in
+blunc_core, the inductors as blunc_ind with Q = 8), made by one `signoff run
+signoff/blunc.toml` on commit 0d6c519. Nothing is yet from an extracted layout or from the
+model (both pending, see `signoff/pending`). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V,
+85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
+
+| figure (bench) | limit | tt | worst, corner | met | source |
+|---|---|---|---|---|---|
+| S11, worst in 3.1 to 7 GHz (sp) | at most -8 dB | -11.57 dB | -11.12 dB, ff_cold | yes | schematic |
+| Sds21, lowest in 3.1 to 7 GHz (sp) | at least 6 dB | 7.47 dB | 6.25 dB, ss_hot | yes | schematic |
+| NF, worst in 3.1 to 7 GHz (noise) | at most 4.5 dB | 3.46 dB | 4.33 dB, ss_hot | yes | schematic |
+| NF at 5 GHz (noise) | - | 2.92 dB | 3.57 dB, ss_hot | - | schematic |
+| mu, lowest in 0.1 to 20 GHz (sp) | above 1 | 3.61 | 3.53, ss_hot | yes | schematic |
+| gain error, -24 dBm tone at 5 GHz (p1db) | at most 1 dB | 0.12 dB | 0.20 dB, ss_cold | yes | schematic |
+| Sds21 at 5 GHz (sp) | at least 6 dB | 9.17 dB | 8.27 dB, ss_hot (highest 9.79 dB, ss_cold) | yes | schematic |
+| Sds21 at 5 GHz, spread over corners | at most 3 dB | - | 1.52 dB | yes | schematic |
+| supply power, buffers and bias included (power) | at most 18 mW at tt | 16.41 mW | (18.14 mW at ff_cold, not bound) | yes | schematic |
+| S11 to 10.6 GHz (sp, stretch) | at most -8 dB | -6.63 dB | -6.54 dB, ff_cold | no (printed) | schematic |
+| model NF error, IIP3, SFDR (model) | 0.5 dB; -10 dBm; - | - | - | not built | - |
+| gain imbalance at 5 GHz, 30 mismatch samples (sp) | printed | -0.58 dB nominal | -2.78 to +1.51 dB (mean -/+ 3 sigma) | - | schematic |
+| phase imbalance at 5 GHz, 30 mismatch samples (sp) | printed | -29.3 deg nominal | -30.8 to -27.7 deg (mean -/+ 3 sigma) | - | schematic |
+| bias current spread, sigma/mean of 30 samples (power) | printed | cg 0.098, boost 0.076, cs 0.088, sf 0.048 | - | - | schematic |
+| ring ratio after kicks (kick, own row) | at most 0.01 | 2.7e-4 | 3.0e-4, ff_cold | yes | schematic |
+| stage currents against their ratios of iref (power, own rows) | within 10 % | -2.3 to +0.7 % | -3.8 %, ss_cold (cg) | yes | schematic |
+| least Vds - Vdsat of the RF devices and sinks (power, own row) | at least 100 mV | 105 mV | -0.7 mV, ss_hot (the cascode) | no (pending) | schematic |
+
+Currents at tt (power): M1 0.489 mA, M2 1.201 mA, M3 6.643 mA, follower pair 4.979 mA, bias
+0.316 mA, reference 0.050 mA. Per-device noise terms and the design review's runs:
+`docs/review.md`.
 
 ## How to run
 

@@ -35,3 +35,38 @@ schematic at tt (`signoff sim signoff/blunc.toml BENCH --corner tt`) unless a co
    number true duplicates (`duplicates="number"`).
 10. **`sp lin 2 f1 f2` gave one point.** Cause: ngspice 45's linear sweep of two points.
     Fix: the decks use three or more points and the post step refuses a missing point.
+11. **Replicas fed from pmos mirrors (the planned bias chain) lost 8 to 10 % of their current.**
+    Cause: the common-gate replica's drain must sit only 0.125 V below vdd (M1's drain), where
+    a pmos source with 0.15 V across it gives 8 to 10 % less than its diode. Fix: each replica
+    draws from vdd_bias through an rppd copy of its stage's load, tapped 0.125 V below vdd; a
+    pmos comparator holds the tap at a reference drop (iref/6 through 15 kOhm) by moving the
+    replica's gate (blocks/blunc_bias.spice). Ratios within 3.8 % at every corner (power bench).
+12. **Bias sinks moved 12 to 17 % per volt of Vds even at L = 2 to 5 um.** Fix: every precise
+    sink of the bias block is cascoded, its bottom at the reference diode's Vds.
+13. **The cs replica on a full 2 um finger under its cascode copy read -2.4 to -4.6 %.** Cause:
+    its cascode copy ran at 2/3 of M3c's current density, so M3R's drain sat 31 mV high.
+    Fix: a 1.33 um cascode finger at M3c's density; -0.8 to +1.2 %.
+14. **Comparators at L = 1 um put the sf ratio at -4.4 % at ss_cold** (1.5 to 3.6 mV offsets).
+    Fix: L = 2 um, W/L = 16. L = 4 um was worse (its gate line starved its sink); reverted.
+15. **vb_cas from a plain diode gave M3 134 to 149 mV of margin at tt and ff_cold and left the
+    cascode short.** Cause: the diode's Vds (0.68 V) against M3c's (0.23 to 0.51 V), fed from
+    an uncascoded sink that ran 7 to 16 % high. Fix: RW holds the diode's Vds near M3c's, with
+    its own cascoded feed; RQ 12 kOhm puts M3 105 mV beyond Vdsat at tt.
+16. **A start-up trap in the bias reference.** Cascoding the sink that feeds the pmos diode
+    would let the cascode bias, that diode and its sink rest at zero together; an operating
+    point cannot show it. Fix: that sink is left uncascoded; vb_cas has its own cascoded
+    branch.
+17. **The cascode M3c is short of headroom at the slow corners: -0.7 mV beyond Vdsat at
+    ss_hot, 45 mV at ss_cold** (power bench, row `headroom`). Cause: the balance condition
+    k*gm3*R3 = R1/Rs with gm3/I3 about 10.5 fixes I3*R3 near 0.53 V, and at 1.08 V that leaves
+    about 0.55 V for M3 and M3c together. Not fixed in the first cut (pending): a wider
+    cascode (lower Vdsat), a higher gm3/I3, or a lower R1/Rs are the ways.
+18. **headroom_min_mv read 67 mV where the cascode had -0.7 mV.** Cause: ngspice's
+    `compose v values a b c` read '... 67.97 -0.69 ...' as a subtraction. Fix: the bench
+    fills the vector element by element before vecmin.
+19. **A faulted copy's noise run was refused at ss_hot** ('singular matrix: check node
+    xdut.xcore.xboost.g2'), so the planted fault was no catch. Cause: the op-log check failed
+    every singular-matrix warning, including the one that ngspice's dynamic gmin stepping
+    recovers from at the first Newton step. Fix: that warning passes when the gmin or source
+    stepping that follows completes (blunc/oplog.py; a test for each case); any other
+    singular matrix still fails.
