@@ -1,7 +1,7 @@
 blunc noise review bench: each device group's share of the noise factor, design-review R2 and R3
 * The noise bench's circuit (noiseless 50 ohm source and loads), with every device's output
 * noise density kept (.noise with one point a summary). The post step
-* (python3 -m blunc.review noise) turns each group's density into its term of the noise
+* (python3 -m blunc.post review_noise) turns each group's density into its term of the noise
 * factor, F_group = onoise_group^2 / (4 k T0 Rs |H|^2), at 3.1, 5 and 7 GHz: M1, M2, R2, M3,
 * cascode, R1, R3, followers, sinks, gate resistors, L0, other inductors, bias.
 .include $ROOT/blocks/blunc_ind.spice

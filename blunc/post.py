@@ -53,6 +53,8 @@ power: power.raw, a transient with time, v(vdd), i(vcg), i(vbst), i(vcs),
     i_cg_ua, i_boost_ua, i_cs_ua, i_sf_ua, i_bias_ua, i_ref_ua   average currents, uA
     <stage>_ratio_err_pct   100 * (i_stage / (R * i_ref) - 1), for each stage in --ratios
 
+review_noise: review_noise.raw; see blunc.review (design review R2 and R3).
+
 kick: kick_50.raw, kick_open.raw, kick_short.raw (input at 50 ohm, open,
     shorted), transients with time, v(x) (or v(rfin), the same node), v(y) (or
     v(xdut.y)), v(outp), v(outn), a current
@@ -75,7 +77,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import band, dft, noise, oplog, raw, rf
+from . import band, dft, noise, oplog, raw, review, rf
 
 GHZ = 1e9
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz  # numpy 2 renamed it
@@ -255,7 +257,8 @@ def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
     return [("ring_ratio_max", max(worst.values()))] + [(f"ring_ratio_{case}", worst[case]) for case in KICK_CASES]
 
 
-BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": bench_power, "kick": bench_kick}
+BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": bench_power, "kick": bench_kick,
+           "review_noise": lambda folder, args: review.figures_noise(folder)}
 
 
 # --- command line --------------------------------------------------------------
@@ -278,6 +281,7 @@ def _parser() -> argparse.ArgumentParser:
     sub = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
     sub.add_parser("sp", parents=[common], help="S11, Sds21, mu, imbalance from sp.raw")
     sub.add_parser("noise", parents=[common], help="NF from noise.raw")
+    sub.add_parser("review_noise", parents=[common], help="each device group's noise-factor term (blunc.review)")
     p1db = sub.add_parser("p1db", parents=[common], help="transient gain against Sds21")
     p1db.add_argument("--f0", type=float, default=5e9, help="tone, Hz (5e9)")
     p1db.add_argument("--pav-dbm", type=float, default=-24.0, help="available source power, dBm (-24)")

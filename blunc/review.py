@@ -1,8 +1,9 @@
 """Design-review figures from the review benches' raw files.
 
-    python3 -m blunc.review noise [--dir DIR]
+    python3 -m blunc.post review_noise [--dir DIR]
 
-noise: review_noise.raw, the noise1 plot of the noise bench's circuit written
+(run through blunc.post, which checks the log first and refuses a figure that is not
+finite). review_noise.raw, the noise1 plot of the noise bench's circuit written
 with every device's output noise density (`noise ... 1` and `write ... all`).
 Each device group's term of the noise factor is
 
@@ -18,15 +19,12 @@ the input's susceptance is zero (design review R3).
 
 from __future__ import annotations
 
-import argparse
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from blunc import band, noise, oplog, raw
+from blunc import band, noise, raw
 
 GHZ = 1e9
 POINTS = {"3g1": 3.1 * GHZ, "5g": 5 * GHZ, "7g": 7 * GHZ}
@@ -91,7 +89,7 @@ def noise_terms(plot: raw.Plot) -> dict[str, np.ndarray]:
 
 
 def figures_noise(folder: Path) -> list[tuple[str, float]]:
-    oplog.check_file(folder / "run.log")
+    """f_<group>_<3g1|5g|7g> for each group, from folder/review_noise.raw."""
     plots = raw.read(folder / "review_noise.raw", duplicates="number")
     plot = raw.find(plots, "inoise_spectrum", "onoise_spectrum")
     f = np.asarray(plot["frequency"]).real
@@ -101,28 +99,3 @@ def figures_noise(folder: Path) -> list[tuple[str, float]]:
         for tag, f0 in POINTS.items():
             out.append((f"f_{group}_{tag}", float(band.at(f, values, f0))))
     return out
-
-
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m blunc.review", description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["noise"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    if not args.dir:
-        parser.error("no folder: set SIGNOFF_DIR or give --dir")
-    try:
-        out = figures_noise(Path(args.dir))
-    except (ValueError, OSError) as error:
-        print(f"blunc.review {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in out:
-        if not np.isfinite(value):
-            print(f"blunc.review {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
