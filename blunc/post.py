@@ -55,6 +55,9 @@ power: power.raw, a transient with time, v(vdd), i(vcg), i(vbst), i(vcs),
 
 review_noise: review_noise.raw; see blunc.review (design review R2 and R3).
 
+log: no raw file and no figure: only the log check, for a deck that prints its
+    own figures (review_input); a failed operating point voids its run.
+
 kick: kick_50.raw, kick_open.raw, kick_short.raw (input at 50 ohm, open,
     shorted), transients with time, v(x) (or v(rfin), the same node), v(y) (or
     v(xdut.y)), v(outp), v(outn), a current
@@ -258,7 +261,8 @@ def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
 
 
 BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": bench_power, "kick": bench_kick,
-           "review_noise": lambda folder, args: review.figures_noise(folder)}
+           "review_noise": lambda folder, args: review.figures_noise(folder),
+           "log": lambda folder, args: []}
 
 
 # --- command line --------------------------------------------------------------
@@ -282,6 +286,7 @@ def _parser() -> argparse.ArgumentParser:
     sub.add_parser("sp", parents=[common], help="S11, Sds21, mu, imbalance from sp.raw")
     sub.add_parser("noise", parents=[common], help="NF from noise.raw")
     sub.add_parser("review_noise", parents=[common], help="each device group's noise-factor term (blunc.review)")
+    sub.add_parser("log", parents=[common], help="only the log check, for a deck that prints its own figures")
     p1db = sub.add_parser("p1db", parents=[common], help="transient gain against Sds21")
     p1db.add_argument("--f0", type=float, default=5e9, help="tone, Hz (5e9)")
     p1db.add_argument("--pav-dbm", type=float, default=-24.0, help="available source power, dBm (-24)")

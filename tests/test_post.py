@@ -172,3 +172,11 @@ def test_a_bad_option_fails_before_anything_is_read():
     done = post("power", "--ratios", "ref=1", folder=ROOT)
     assert done.returncode == 2 and "--ratios" in done.stderr
     assert post("nosuchbench", folder=ROOT).returncode == 2
+
+
+def test_the_log_bench_fails_a_fallen_back_operating_point_and_passes_a_clean_one(run_deck):
+    done = post("log", folder=run_deck("op_fallback.sp"))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "Transient op" in done.stderr
+    clean = post("log", folder=run_deck("pad_pi_loss2.sp"))
+    assert clean.returncode == 0 and clean.stdout == ""
