@@ -31,6 +31,9 @@ noise: noise.raw, holding ngspice's noise1 plot (frequency, inoise_spectrum,
     source's 50 ohm resistor and the loads noiseless (noisy=0).
     nf_max_db            max NF, 3.1 to 7 GHz
     nf_5g_db, nf_3g1_db, nf_7g_db   NF at 5, 3.1 and 7 GHz
+    --terms: the plot also holds every device's density (`noise ... 1`, `write
+    noise.raw all`); then each device group's term of the noise factor too,
+    f_<group>_<3g1|5g|7g> (blunc.review; design review R2 and R3)
 
 p1db: p1db_sp.raw, a 3-port .sp as for sp holding f0; p1db_tran.raw, a
     transient with time, v(outp), v(outn), driven by a tone at f0 of available
@@ -52,8 +55,6 @@ power: power.raw, a transient with time, v(vdd), i(vcg), i(vbst), i(vcs),
     power_mw             time average of v(vdd) * (sum of the six currents), mW
     i_cg_ua, i_boost_ua, i_cs_ua, i_sf_ua, i_bias_ua, i_ref_ua   average currents, uA
     <stage>_ratio_err_pct   100 * (i_stage / (R * i_ref) - 1), for each stage in --ratios
-
-review_noise: review_noise.raw; see blunc.review (design review R2 and R3).
 
 log: no raw file and no figure: only the log check, for a deck that prints its
     own figures (review_input); a failed operating point voids its run.
@@ -113,14 +114,19 @@ def bench_sp(folder: Path, args) -> list[tuple[str, float]]:
 
 
 def bench_noise(folder: Path, args) -> list[tuple[str, float]]:
-    plot = raw.read_plot(folder / "noise.raw", "frequency", "inoise_spectrum", "onoise_spectrum")
+    # duplicates="number": a plot with per-device densities names the PSP flicker term twice
+    plots = raw.read(folder / "noise.raw", duplicates="number")
+    plot = raw.find(plots, "frequency", "inoise_spectrum", "onoise_spectrum")
     f, nf = noise.nf_from_plot(plot)
-    return [
+    found = [
         ("nf_max_db", band.worst(f, nf, 3.1 * GHZ, 7 * GHZ, "max")),
         ("nf_5g_db", band.at(f, nf, 5 * GHZ)),
         ("nf_3g1_db", band.at(f, nf, 3.1 * GHZ)),
         ("nf_7g_db", band.at(f, nf, 7 * GHZ)),
     ]
+    if args.terms:
+        found += review.figures_noise(plot)
+    return found
 
 
 def bench_p1db(folder: Path, args) -> list[tuple[str, float]]:
@@ -261,7 +267,6 @@ def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
 
 
 BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": bench_power, "kick": bench_kick,
-           "review_noise": lambda folder, args: review.figures_noise(folder),
            "log": lambda folder, args: []}
 
 
@@ -284,8 +289,9 @@ def _parser() -> argparse.ArgumentParser:
     common = _common(argparse.ArgumentParser(add_help=False))
     sub = parser.add_subparsers(dest="bench", required=True, metavar="BENCH")
     sub.add_parser("sp", parents=[common], help="S11, Sds21, mu, imbalance from sp.raw")
-    sub.add_parser("noise", parents=[common], help="NF from noise.raw")
-    sub.add_parser("review_noise", parents=[common], help="each device group's noise-factor term (blunc.review)")
+    noise_ = sub.add_parser("noise", parents=[common], help="NF from noise.raw")
+    noise_.add_argument("--terms", action="store_true",
+                        help="also each device group's noise-factor term (blunc.review); needs per-device densities")
     sub.add_parser("log", parents=[common], help="only the log check, for a deck that prints its own figures")
     p1db = sub.add_parser("p1db", parents=[common], help="transient gain against Sds21")
     p1db.add_argument("--f0", type=float, default=5e9, help="tone, Hz (5e9)")

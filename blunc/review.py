@@ -1,10 +1,10 @@
-"""Design-review figures from the review benches' raw files.
+"""Each device group's term of the noise factor (design review R2 and R3).
 
-    python3 -m blunc.post review_noise [--dir DIR]
+    python3 -m blunc.post noise --terms [--dir DIR]
 
-(run through blunc.post, which checks the log first and refuses a figure that is not
-finite). review_noise.raw, the noise1 plot of the noise bench's circuit written
-with every device's output noise density (`noise ... 1` and `write ... all`).
+(through blunc.post, which checks the log first and refuses a figure that is not
+finite). The noise bench's noise1 plot, written with every device's output noise
+density (`noise ... 1` and `write ... all`).
 Each device group's term of the noise factor is
 
     F_group = sum over its devices of onoise_device^2 / (4 k T0 Rs |H|^2),
@@ -20,8 +20,6 @@ the input's susceptance is zero (design review R3).
 from __future__ import annotations
 
 import re
-from pathlib import Path
-
 import numpy as np
 
 from blunc import band, noise, raw
@@ -88,10 +86,8 @@ def noise_terms(plot: raw.Plot) -> dict[str, np.ndarray]:
     return terms
 
 
-def figures_noise(folder: Path) -> list[tuple[str, float]]:
-    """f_<group>_<3g1|5g|7g> for each group, from folder/review_noise.raw."""
-    plots = raw.read(folder / "review_noise.raw", duplicates="number")
-    plot = raw.find(plots, "inoise_spectrum", "onoise_spectrum")
+def figures_noise(plot: raw.Plot) -> list[tuple[str, float]]:
+    """f_<group>_<3g1|5g|7g> for each group, from a noise1 plot with per-device densities."""
     f = np.asarray(plot["frequency"]).real
     terms = noise_terms(plot)
     out = []

@@ -180,3 +180,9 @@ def test_the_log_bench_fails_a_fallen_back_operating_point_and_passes_a_clean_on
     assert "Transient op" in done.stderr
     clean = post("log", folder=run_deck("pad_pi_loss2.sp"))
     assert clean.returncode == 0 and clean.stdout == ""
+
+
+def test_noise_terms_need_per_device_densities(run_deck):
+    folder = run_deck("pad_pi_loss2.sp")  # written without per-device densities
+    done = post("noise", "--terms", folder=folder)
+    assert done.returncode != 0 and done.stdout == "" and "per-device" in done.stderr

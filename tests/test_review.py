@@ -25,7 +25,7 @@ def _plot(tmp_path, devices):
     lines.append("Values:")
     for point in range(3):
         lines.append(f" {point}\t" + "\n\t".join(repr(float(columns[n][point])) for n in names))
-    path = tmp_path / "review_noise.raw"
+    path = tmp_path / "noise.raw"
     path.write_text("\n".join(lines) + "\n")
     return raw.find(raw.read(path, duplicates="number"), "inoise_spectrum")
 

@@ -95,7 +95,7 @@ ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF P
 - `blocks/`: one hand-written SPICE subcircuit a file.
 - `benches/`: plain ngspice decks; `fixture.inc` feeds the supplies and the reference current.
 - `blunc/`: the product code that turns raw files into figures (`python3 -m blunc.post BENCH`,
-  the bench review_noise included).
+  the noise bench's per-device terms included).
 - `tests/`: pytest cases; `tests/cases/` the decks they run; `tests/faults/` the planted faults.
 - `signoff/`: the sign-off configuration, the locked limits and the pending list.
 - `docs/`: `review.md` (the design review's findings and the runs that show them),
