@@ -7,8 +7,8 @@ blunc bias bench: blunc_bias with each gate line loaded by the device it biases
 * Prints, from the operating point: each stage current over (ratio * iref) minus 1, in %
 * (ratios cg 10, boost 24, cs 132, sf 50 per side), the five gate lines, M3's and M3c's
 * drain-source margin over Vdsat (PSP vdss), and vdd_bias plus iref.
-* The bench gives no figure when the operating point needed ngspice's transient fallback:
-* Csen charges from vdd through 1 GOhm (1 s), so v(sen) = vdd only in a true DC solution.
+* A run whose operating point did not converge on its own is voided by the post step's log
+* check (python3 -m blunc.post log), as for every bench.
 
 Vvdd vdd 0 {vdd}
 Vbias vdd vdd_bias 0
@@ -31,17 +31,13 @@ Vm3 d3 d3m 0
 XM3C d3m vb_cas s3 0 sg13_lv_nmos w=240u l=0.13u ng=120
 XM3 s3 vb_cs 0 0 sg13_lv_nmos w=360u l=0.13u ng=180
 
-* follower sinks: 40u/20 each, under the sf block's followers (190u/95, gate at vdd)
+* follower sinks: 40u/20 each, under the sf block's followers (120u/60, gate at vdd)
 Vmp vdd dfp 0
-XMFP dfp vdd outp 0 sg13_lv_nmos w=190u l=0.13u ng=95
+XMFP dfp vdd outp 0 sg13_lv_nmos w=120u l=0.13u ng=60
 XMSP outp vb_sf 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
 Vmn vdd dfn 0
-XMFN dfn vdd outn 0 sg13_lv_nmos w=190u l=0.13u ng=95
+XMFN dfn vdd outn 0 sg13_lv_nmos w=120u l=0.13u ng=60
 XMSN outn vb_sf 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-
-* sentinel for the transient fallback
-Rsen vdd sen 1G
-Csen sen 0 1n
 
 .control
 op
@@ -63,22 +59,17 @@ let vbbst = v(vb_bst)
 let vbcs = v(vb_cs)
 let vbcas = v(vb_cas)
 let vbsf = v(vb_sf)
-let settled = v(sen)/v(vdd)
-if settled > 0.999
-  echo "cg_ratio_err_pct = $&cg_err"
-  echo "boost_ratio_err_pct = $&bst_err"
-  echo "cs_ratio_err_pct = $&cs_err"
-  echo "sf_ratio_err_pct = $&sf_err"
-  echo "vb_cg = $&vbcg"
-  echo "vb_bst = $&vbbst"
-  echo "vb_cs = $&vbcs"
-  echo "vb_cas = $&vbcas"
-  echo "vb_sf = $&vbsf"
-  echo "m3_vdsat_margin_mv = $&m3_margin"
-  echo "m3c_vdsat_margin_mv = $&m3c_margin"
-  echo "bias_current_ua = $&ibias"
-else
-  echo "Error: the operating point came from ngspice's transient fallback; no figures"
-end
+echo "cg_ratio_err_pct = $&cg_err"
+echo "boost_ratio_err_pct = $&bst_err"
+echo "cs_ratio_err_pct = $&cs_err"
+echo "sf_ratio_err_pct = $&sf_err"
+echo "vb_cg = $&vbcg"
+echo "vb_bst = $&vbbst"
+echo "vb_cs = $&vbcs"
+echo "vb_cas = $&vbcas"
+echo "vb_sf = $&vbsf"
+echo "m3_vdsat_margin_mv = $&m3_margin"
+echo "m3c_vdsat_margin_mv = $&m3c_margin"
+echo "bias_current_ua = $&ibias"
 .endc
 .end

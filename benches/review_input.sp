@@ -1,5 +1,6 @@
 blunc input review bench: design-review findings R1, R2 and R4 at single frequencies
-* R1: C at x, L0 removed, = Im(Y)/w at 3.1, 5 and 7 GHz (budget 0.6 pF); S11 at the band edges.
+* R1: C at x, L0 removed, = Im(Y)/w at 3.1, 5 and 7 GHz (budget 0.6 pF); S11 at the band
+* edges is the sp bench's.
 * R2: k = v(g3)/v(x), the Cb3 divider (at least 0.85 planned).
 * R4: the drains' responses v(d1)/v(x) against -v(d3)/v(x), magnitude and phase.
 * Printed as name = value by echo, from node-voltage ratios of one .ac sweep.
@@ -14,8 +15,6 @@ Rln pn 0 50
 .control
 * 40 points 100 MHz apart: index 0 is 3.1 GHz, 19 is 5 GHz, 39 is 7 GHz.
 ac lin 40 3.1e9 7e9
-let zin = 50 * v(rfin) / (v(src) - v(rfin))
-let s11 = db((zin - 50) / (zin + 50))
 let k = mag(v(xdut.xcore.xcs.g3) / v(xdut.xcore.x))
 let h1 = v(xdut.xcore.d1) / v(xdut.xcore.x)
 let h3 = -v(xdut.xcore.d3) / v(xdut.xcore.x)
@@ -23,10 +22,6 @@ let h1m = mag(h1)
 let h3m = mag(h3)
 let bal = db(h1 / h3)
 let dph = 180 / pi * cph(h1 / h3)
-let s11_3g1_db_v = s11[0]
-echo "s11_3g1_db = $&s11_3g1_db_v"
-let s11_7g_db_v = s11[39]
-echo "s11_7g_db = $&s11_7g_db_v"
 let k_5g_v = k[19]
 echo "k_5g = $&k_5g_v"
 let h1_3g1_v = h1m[0]

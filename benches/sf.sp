@@ -26,17 +26,10 @@ Cbp outp portp 1u
 Rlp portp 0 50
 Cbn outn portn 1u
 Rln portn 0 50
-* Operating-point sentinel: 1 V through 1 kohm onto 1 uF (1 ms). A DC solution puts
-* exactly 1 V on sen2; ngspice's transient-op fallback (microseconds from zero) cannot.
-Vsen sen 0 1
-Rsen sen sen2 1k
-Csen sen2 0 1u
+* A run whose operating point did not converge on its own is voided by the post step's log
+* check (python3 -m blunc.post log), as for every bench.
 .control
 op
-if abs(v(sen2) - 1) > 1e-6
-  echo "error: the operating point needed the transient-op fallback; no figures"
-  quit 1
-end
 let vout_p = v(outp)
 let vout_n = v(outn)
 let i_side = 1000 * i(Vsf) / 2

@@ -19,6 +19,7 @@ sp: sp.raw, one plot of a 3-port .sp (ports: 1 the input, 2 outp, 3 outn, z0
     3.1, 5, 7 and 10.6 GHz among its points (lin 200 0.1g 20g does it).
     s11_max_db           max 20 log10|S11|, 3.1 to 7 GHz
     s11_max_db_10g6      max 20 log10|S11|, 3.1 to 10.6 GHz
+    s11_3g1_db, s11_7g_db   20 log10|S11| at the band edges (design review R1)
     sds21_min_db         min 20 log10|Sds21|, 3.1 to 7 GHz
     sds21_5g_db          20 log10|Sds21| at 5 GHz
     mu_min               min mu of the mixed-mode two-port, 0.1 to 20 GHz
@@ -60,8 +61,8 @@ log: no raw file and no figure: only the log check, for a deck that prints its
     own figures (review_input); a failed operating point voids its run.
 
 kick: kick_50.raw, kick_open.raw, kick_short.raw (input at 50 ohm, open,
-    shorted), transients with time, v(x) (or v(rfin), the same node), v(y) (or
-    v(xdut.y)), v(outp), v(outn), a current
+    shorted), transients with time, v(x) (the macro's rfin), v(y) (M1's gate
+    line, xdut.y), v(outp), v(outn), a current
     kick at --kick-time S (1e-9) and running at least 4 ns past it. For each
     signal s in v(x), v(y), v(outp) - v(outn), (v(outp) + v(outn))/2: its final
     value is its time average over the last 0.5 ns, its deviation d = s - final,
@@ -105,6 +106,8 @@ def bench_sp(folder: Path, args) -> list[tuple[str, float]]:
     return [
         ("s11_max_db", band.worst(f, s11_db, 3.1 * GHZ, 7 * GHZ, "max")),
         ("s11_max_db_10g6", band.worst(f, s11_db, 3.1 * GHZ, 10.6 * GHZ, "max")),
+        ("s11_3g1_db", band.at(f, s11_db, 3.1 * GHZ)),
+        ("s11_7g_db", band.at(f, s11_db, 7 * GHZ)),
         ("sds21_min_db", band.worst(f, sds21_db, 3.1 * GHZ, 7 * GHZ, "min")),
         ("sds21_5g_db", band.at(f, sds21_db, 5 * GHZ)),
         ("mu_min", band.worst(f, rf.mu_mixed(m), 0.1 * GHZ, 20 * GHZ, "min")),
@@ -240,27 +243,14 @@ def ring_ratio(t: np.ndarray, s: np.ndarray, t_kick: float) -> float:
     return float(late / max(early, FLOOR_V))
 
 
-# The kicked nodes, by the names a deck may give them: x is the macro's rfin, y its net xdut.y.
-KICK_NODES = {"x": ("v(x)", "v(rfin)"), "y": ("v(y)", "v(xdut.y)")}
-
-
-def _one_of(plot: raw.Plot, names: tuple[str, ...]) -> str:
-    held = [name for name in names if name in plot]
-    if len(held) != 1:
-        raise PostError(f"{plot.source}: expected one of {', '.join(names)}, found "
-                        f"{', '.join(held) if held else 'none'} (it has {', '.join(plot.variables)})")
-    return held[0]
-
-
 def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
     worst = {}
     for case in KICK_CASES:
-        plot = raw.read_plot(folder / f"kick_{case}.raw", "time", "v(outp)", "v(outn)")
+        plot = raw.read_plot(folder / f"kick_{case}.raw", "time", "v(x)", "v(y)", "v(outp)", "v(outn)")
         t = _transient(plot)
         if not t[0] <= args.kick_time < t[-1]:
             raise PostError(f"{plot.source}: --kick-time {args.kick_time:g} s is outside the run")
-        names = (_one_of(plot, KICK_NODES["x"]), _one_of(plot, KICK_NODES["y"]), "v(outp)", "v(outn)")
-        x, y, p, n = (_finite(plot, name) for name in names)
+        x, y, p, n = (_finite(plot, name) for name in ("v(x)", "v(y)", "v(outp)", "v(outn)"))
         signals = (x, y, p - n, (p + n) / 2)
         worst[case] = max(ring_ratio(t, s, args.kick_time) for s in signals)
     return [("ring_ratio_max", max(worst.values()))] + [(f"ring_ratio_{case}", worst[case]) for case in KICK_CASES]

@@ -52,8 +52,8 @@ def _bench_sp_by_hand(f):
 def test_sp_prints_the_benchs_figures(run_deck):
     folder = run_deck("bench_sp.sp")
     got = figures(post("sp", folder=folder))
-    assert list(got) == ["s11_max_db", "s11_max_db_10g6", "sds21_min_db", "sds21_5g_db", "mu_min",
-                         "gain_imbalance_db", "phase_imbalance_deg"]
+    assert list(got) == ["s11_max_db", "s11_max_db_10g6", "s11_3g1_db", "s11_7g_db", "sds21_min_db",
+                         "sds21_5g_db", "mu_min", "gain_imbalance_db", "phase_imbalance_deg"]
     f = np.linspace(0.1e9, 20e9, 200)
     s = _bench_sp_by_hand(f)
     S = lambda i, j: s[:, i - 1, j - 1]  # noqa: E731
@@ -68,6 +68,8 @@ def test_sp_prints_the_benchs_figures(run_deck):
     expected = {
         "s11_max_db": db(sss11[band]).max(),
         "s11_max_db_10g6": db(sss11[wide]).max(),
+        "s11_3g1_db": db(sss11[np.argmin(abs(f - 3.1e9))]),
+        "s11_7g_db": db(sss11[np.argmin(abs(f - 7e9))]),
         "sds21_min_db": db(sds21[band]).min(),
         "sds21_5g_db": db(sds21[at5]),
         "mu_min": mu.min(),
@@ -153,17 +155,6 @@ def test_missing_files_log_or_frequency_points_fail(run_deck, tmp_path):
     balun = run_deck("balun.sp")  # 1 to 10 GHz: no 0.1 GHz point for mu
     done = post("sp", folder=balun)
     assert done.returncode != 0 and done.stdout == "" and "band edge" in done.stderr
-
-
-def test_kick_takes_the_kicked_nodes_by_their_macro_names_too(run_deck):
-    folder = run_deck("bench_kick.sp")
-    before = figures(post("kick", folder=folder))
-    for case in ("50", "open", "short"):
-        path = folder / f"kick_{case}.raw"
-        path.write_bytes(path.read_bytes().replace(b"\tv(x)\t", b"\tv(rfin)\t", 1)
-                         .replace(b"\tv(y)\t", b"\tv(xdut.y)\t", 1))
-        assert b"\tv(rfin)\t" in path.read_bytes() and b"\tv(x)\t" not in path.read_bytes()
-    assert figures(post("kick", folder=folder)) == before
 
 
 def test_a_bad_option_fails_before_anything_is_read():

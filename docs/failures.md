@@ -27,8 +27,8 @@ schematic at tt (`signoff sim signoff/blunc.toml BENCH --corner tt`) unless a co
 7. **Transients stalled at their first step ('timestep too small', trouble at a port's branch).**
    Cause: the ideal DC blocks of 1 F and then 100 nF against the port sources. Fix: 1 nF
    blocks (0.03 ohm at 5 GHz, 1.6 ohm at 0.1 GHz).
-8. **The kick post step found no v(x) or v(y).** Cause: the deck writes v(rfin) and v(xdut.y).
-   Fix: the post step takes either spelling of each node, one per file.
+8. **The kick post step found no v(x) or v(y).** Cause: the deck wrote v(rfin) and v(xdut.y).
+   Fix: the deck writes the two nodes under the contract's names, x and y.
 9. **The raw reader refused the review noise file ('a variable is named twice').** Cause:
    names with spaces (a resistor's 'body thermal noise') were cut at the first space, and
    ngspice names the PSP flicker term twice. Fix: names are read between tabs; a caller may
