@@ -45,7 +45,7 @@ the two drains while the common-gate device's channel noise appears in phase and
 
 All figures below are from the **schematic** (the five blocks, estimated wire loads in
 blunc_core, the inductors as blunc_ind with Q = 8), made by one `signoff run
-signoff/blunc.toml` on commit 1724fb8. Nothing is yet from an extracted layout or from the
+signoff/blunc.toml` on commit 11235fa. Nothing is yet from an extracted layout or from the
 model (both pending, see `signoff/pending`). Corners: tt (1.2 V, 27 C), ss_hot (1.08 V,
 85 C), ss_cold (1.08 V, -20 C), ff_cold (1.32 V, -20 C).
 

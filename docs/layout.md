@@ -26,6 +26,6 @@ Rules the layout has to keep, each from a run or a review:
    resistance, vias included) as a noisy resistor in the netlist that signoff simulates.
    Until the core is drawn, blunc_core carries estimated values of the two that matter most:
    rfin 0.5 ohm (100 um of 10 um wide top metal with its via stacks) and M3's source return
-   0.2 ohm; their noise term is 0.016 at 5 GHz at tt (noise bench, `f_wires_5g`). For scale: 5 ohm on rfin
+   0.2 ohm; their noise term is 0.016 at 5 GHz at tt (noise bench, `f_wires_5g`, schematic, signoff run on commit 11235fa). For scale: 5 ohm on rfin
    at 85 C adds about 0.12 to F, which would take the worst NF (4.33 dB, ss_hot, schematic)
    past 4.5 dB.

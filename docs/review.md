@@ -4,7 +4,7 @@ The project's own review table. Each finding of the design review of the plan (R
 each case of the second review of the plan is named with the run that shows it, the figure,
 and whether it is met. Unless a row says otherwise every figure comes from the **schematic**
 (the five blocks as hand-written SPICE, estimated wire loads in blunc_core, the inductors as
-blunc_ind), from one whole `signoff run signoff/blunc.toml` on commit 1724fb8 (the benches'
+blunc_ind), from one whole `signoff run signoff/blunc.toml` on commit 11235fa (the benches'
 logs in build/signoff/blunc/spec/BENCH/CORNER). Nothing here is from an extracted layout or
 from the model: neither exists yet.
 
