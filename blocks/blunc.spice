@@ -1,5 +1,5 @@
 * blunc: the macro. The drawn core plus the four inductors that stay outside it, each a
-* blunc_ind (Q = 8). Sizes from the tt schematic runs recorded in docs/review.md.
+* blunc_ind (Q = 8). Sizes from the tt schematic runs recorded in doc/design_review.rst.
 .subckt blunc rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias gnd
 Xcore rfin y d2 n1 n3 outp outn iref vdd_bst vdd_sf vdd_bias gnd blunc_core
 * L0: DC return of x (M1's source) and resonance of x's capacitance (0.46 to 0.49 pF,

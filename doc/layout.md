@@ -9,7 +9,7 @@ None of this exists yet: signoff/pending lists `blunc_core` and `wire_resistance
 Rules the layout has to keep, each from a run or a review:
 
 1. **d1's route is the shortest in the core.** d1 is the 250 ohm node; its pole (R1 with the
-   follower's 97 fF) bounds the band at 7 GHz (docs/failures.md, item 4).
+   follower's 97 fF) bounds the band at 7 GHz (doc/failures.md, item 4).
 2. **The drains are matched by their normalised responses, not by equal wire lengths**
    (design review R4).
 3. **Matching:** the follower pair and its sinks interdigitated with dummies; each replica of

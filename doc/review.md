@@ -42,4 +42,4 @@ the locked `nf` row from pass to fail; it does (faults check, same signoff run).
 
 | case | held for the plan? | status | what was done |
 |---|---|---|---|
-| 1. Sign-off extracts only capacitance, so the NF row can pass a layout whose wire resistance breaks the limit | yes: a capacitance-only extraction drops every route's resistance, and a narrow rfin route would also lower C at x | not built yet (listed in signoff/pending as `wire_resistance`) | the rule is in docs/layout.md; meanwhile blunc_core carries estimated, noisy route resistances (rfin 0.5 ohm, M3's source return 0.2 ohm), whose noise term is 0.016 at 5 GHz at tt (noise bench, `f_wires_5g`) |
+| 1. Sign-off extracts only capacitance, so the NF row can pass a layout whose wire resistance breaks the limit | yes: a capacitance-only extraction drops every route's resistance, and a narrow rfin route would also lower C at x | not built yet (listed in signoff/pending as `wire_resistance`) | the rule is in doc/layout.md; meanwhile blunc_core carries estimated, noisy route resistances (rfin 0.5 ohm, M3's source return 0.2 ohm), whose noise term is 0.016 at 5 GHz at tt (noise bench, `f_wires_5g`) |
