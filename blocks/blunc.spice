@@ -1,7 +1,7 @@
 * blunc: the macro. The drawn core plus the four inductors that stay outside it, each a
 * blunc_ind (Q = 8). Sizes from the tt schematic runs recorded in doc/design_review.rst.
 .subckt blunc rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias gnd
-Xcore rfin y d2 n1 n3 outp outn iref vdd_bst vdd_sf vdd_bias gnd blunc_core
+Xcore rfin y d2 n1 n3 outp outn iref vdd_bst vdd_cs vdd_sf vdd_bias gnd blunc_core
 * L0: DC return of x (M1's source) and resonance of x's capacitance (0.46 to 0.49 pF,
 * review_input at tt) near the band's geometric centre, 4.66 GHz; 2.5 nH sits between
 * 2.4 nH (equal NF at both band edges) and 2.7 nH (less of L0's loss at 3.1 GHz).
@@ -9,9 +9,10 @@ XL0 rfin gnd blunc_ind l=2.5n
 * Lb: series peaking of the boost output into M1's gate: |A| stays 2.3 to 2.4 to 7 GHz (its
 * phase still lags, 26 to 54 degrees, from R2 and d2's capacitance).
 XLb d2 y blunc_ind l=4n
-* L1: shunt peaking of d1: L1/(R1^2*C_d1) about 0.5 with C_d1 about 150 fF (the follower's
-* 97 fF, M1's drain, R1's body, the wire); more peaking raises the low band, not 7 GHz.
-XL1 n1 vdd_cg blunc_ind l=5n
-* L3: shunt peaking of d3 (R3 = 80 ohm, C_d3 about 0.3 pF with the cascode's drain).
-XL3 n3 vdd_cs blunc_ind l=1.2n
+* L1: shunt peaking of d1, L1/(R1^2*C_d1) about 0.85 with C_d1 about 150 fF (the follower's
+* input, M1's drain, R1's body): NF at 7 GHz at ss_hot 3.79 dB against 3.97 dB with 6 nH.
+XL1 n1 vdd_cg blunc_ind l=8n
+* L3: shunt peaking of d3 (R3 = 79 ohm, C_d3 about 0.35 pF with the cascode's drain), so that
+* v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
+XL3 n3 vdd_cs blunc_ind l=2.1n
 .ends blunc

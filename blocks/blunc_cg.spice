@@ -2,9 +2,9 @@
 * its gate is driven by the boost stage at -A*v(x) through Cg1, so (1+A)*gm1*Rs = 1 matches
 * the input. R1 is the common-gate drain load, shunt-peaked by L1 (n1 to vdd_cg, outside).
 .subckt blunc_cg x y d1 n1 vb_cg gnd
-* M1: gm1 about 5 mS at 0.5 mA, so that (1+A)*gm1 with A = 2.3 plus the input's losses
-* make 20 mS; 12 fingers of 2 um keep Cgs (bootstrapped by 1+A at x) near 20 fF.
-XM1 d1 g1 x gnd sg13_lv_nmos w=24u l=0.13u ng=12
+* M1: 15 fingers of 2 um at 0.625 mA (12.5 x iref), gm1 about 6.5 mS, so (1+A)*gm1*Rs is near 1
+* and v(d1) reaches R1/Rs * v(x): with 12 fingers it was 0.8 and d3 and the output lost 1.9 dB.
+XM1 d1 g1 x gnd sg13_lv_nmos w=30u l=0.13u ng=15
 * Cg1: 1 pF, 30 times M1's gate load (about 60 fF with its Miller share), so v(g1) = 0.97 v(y).
 XCg1 y g1 cap_cmim w=26u l=26u
 * Rg1: 10 kOhm from the bias line; 30 times |1/(w*Cg1)| at 3.1 GHz, and its noise, seen at M1's

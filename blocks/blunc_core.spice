@@ -3,10 +3,10 @@
 * Until the core is drawn it carries ESTIMATED WIRE LOADS (ideal capacitors Cw_* and the
 * noisy series resistances Rw_* of the routes whose resistance the noise figure feels), the
 * only ideal elements here; they leave when the extracted core replaces this file.
-.subckt blunc_core rfin y d2 n1 n3 outp outn iref vdd_bst vdd_sf vdd_bias gnd
+.subckt blunc_core rfin y d2 n1 n3 outp outn iref vdd_bst vdd_cs vdd_sf vdd_bias gnd
 Xcg    x y d1 n1 vb_cg gnd                                 blunc_cg
 Xboost x d2 vb_bst vdd_bst gnd                             blunc_boost
-Xcs    x d3 n3 vb_cs vb_cas gnd_cs                         blunc_cs
+Xcs    x d3 n3 vb_cs vb_cas vdd_cs gnd_cs                  blunc_cs
 Xsf    d1 d3 outp outn vb_sf vdd_sf gnd                    blunc_sf
 Xbias  iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias gnd   blunc_bias
 * Estimated wire loads (ideal, to ground), from route lengths of a 150 x 150 um core at

@@ -7,12 +7,11 @@
 *   G = gm / (gm + gmb + gds_f + gds_s + 1/50) * Csf / (Csf + Cin),  Cin = Cgd + Cgs*(1 - G).
 * The pair is symmetric: the n side copies the p side device for device.
 .subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gnd
-* Followers: 60 fingers of 2 um at 2.5 mA. Cin (Cgd + Cgs*(1 - G)) is most of d1's
-* capacitance, and d1's pole (R1 = 250 ohm) bounds the band: 120 um keeps Cin near 100 fF for
-* a gain about 0.03 below a 190 um device's (which put 141 fF on d1 and lost 2 dB of Sds21
-* at 7 GHz). sf bench at tt: gain 0.468 from d1, Cin 97 fF, outputs at 0.55 V.
-XMFP vdd_sf gp outp gnd sg13_lv_nmos w=120u l=0.13u ng=60
-XMFN vdd_sf gn outn gnd sg13_lv_nmos w=120u l=0.13u ng=60
+* Followers: 50 fingers of 2 um at 2.5 mA. Cin (Cgd + Cgs*(1 - G)) is most of d1's
+* capacitance, and d1's pole (R1 = 250 ohm) bounds the band: 100 um keeps Cin near 85 fF;
+* 120 um gave 0.45 dB more NF margin at 3.1 GHz but 0.7 dB less Sds21 at 7 GHz (ss_hot).
+XMFP vdd_sf gp outp gnd sg13_lv_nmos w=100u l=0.13u ng=50
+XMFN vdd_sf gn outn gnd sg13_lv_nmos w=100u l=0.13u ng=50
 * Csf: 36.5 x 36.5 um, 2.0 pF, about 20 times Cin (at least 10): 5% divider loss. Top plate (PLUS)
 * on the drain node, so d1's short route lands on the top metal.
 XCSP d1 gp cap_cmim w=36.5u l=36.5u

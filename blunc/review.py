@@ -38,6 +38,7 @@ GROUPS = {
     "cascode": r"xcore\.xcs\.xm3c\.",
     "r1": r"xcore\.xcg\.xr1\.",
     "r3": r"xcore\.xcs\.xr3\.",
+    "bleed": r"xcore\.xcs\.xb",
     "followers": r"xcore\.xsf\.xmf[pn]\.",
     "sinks": r"xcore\.xsf\.xms[pn]\.",
     "sf_resistors": r"xcore\.xsf\.xr[gb][pn]\.",

@@ -53,7 +53,8 @@ def test_sp_prints_the_benchs_figures(run_deck):
     folder = run_deck("bench_sp.sp")
     got = figures(post("sp", folder=folder))
     assert list(got) == ["s11_max_db", "s11_max_db_10g6", "s11_3g1_db", "s11_7g_db", "sds21_min_db",
-                         "sds21_5g_db", "mu_min", "gain_imbalance_db", "phase_imbalance_deg"]
+                         "sds21_5g_db", "mu_min", "gain_imbalance_db", "phase_imbalance_deg",
+                         "phase_imbalance_max_deg", "gain_imbalance_max_db"]
     f = np.linspace(0.1e9, 20e9, 200)
     s = _bench_sp_by_hand(f)
     S = lambda i, j: s[:, i - 1, j - 1]  # noqa: E731
@@ -75,6 +76,8 @@ def test_sp_prints_the_benchs_figures(run_deck):
         "mu_min": mu.min(),
         "gain_imbalance_db": db(S(2, 1)[at5]) - db(S(3, 1)[at5]),
         "phase_imbalance_deg": np.degrees(np.angle(S(2, 1)[at5] / -S(3, 1)[at5])),
+        "phase_imbalance_max_deg": np.abs(np.degrees(np.angle(S(2, 1)[band] / -S(3, 1)[band]))).max(),
+        "gain_imbalance_max_db": np.abs(db(S(2, 1)[band]) - db(S(3, 1)[band])).max(),
     }
     for name, value in expected.items():
         assert got[name] == pytest.approx(value, abs=1e-5), name
