@@ -7,7 +7,7 @@ CONFIG := signoff/blunc.toml
 BENCH  ?= sp
 CORNER ?= tt
 
-.PHONY: all deps test signoff sim lock clean
+.PHONY: all deps test signoff sim lock clean growth
 
 all: test signoff
 
@@ -27,5 +27,25 @@ sim: deps
 lock:
 	signoff lock
 
+# Once, outside CI: sp, noise and p1db with 20 % more gate capacitance at the RF devices.
+growth: deps
+	$(PYTHON) benches/growth.py
+
 clean:
 	rm -rf build
+
+# Drawn blocks: make layout [LAYOUT_CELLS="blunc_core blunc_bias"] writes build/layout/CELL.gds and
+# CELL.routes.json (route resistances), with the kit's PCells through KLayout's Python module (or
+# klayout itself); make layout-png redraws doc/blunc_core.png from the GDS.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_CELLS ?= blunc_core
+LAYOUT_RUN = $(if $(PYTHON_EXE),$(PYTHON_EXE) layout/blunc_core.py $* -o $@,klayout -zz -n sg13g2 -r layout/blunc_core.py -rd cell=$* -rd out=$@)
+
+.PHONY: layout layout-png
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/blunc_core.py layout/floorplan.py $(wildcard blocks/*.spice)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_RUN)
+
+layout-png: build/layout/blunc_core.gds
+	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/blunc_core.png --size 900

@@ -2,10 +2,10 @@
 * blunc_ind (Q = 8). Sizes from the tt schematic runs recorded in doc/design_review.rst.
 .subckt blunc rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias gnd
 Xcore rfin y d2 n1 n3 outp outn iref vdd_bst vdd_cs vdd_sf vdd_bias gnd blunc_core
-* L0: DC return of x (M1's source) and resonance of x's capacitance (0.46 to 0.49 pF,
-* review_input at tt) near the band's geometric centre, 4.66 GHz; 2.5 nH sits between
-* 2.4 nH (equal NF at both band edges) and 2.7 nH (less of L0's loss at 3.1 GHz).
-XL0 rfin gnd blunc_ind l=2.5n
+* L0: DC return of x (M1's source) and resonance of x's capacitance (0.34 to 0.37 pF plain,
+* about 0.45 pF with the drawn devices' growth) near the band's geometric centre; 2.7 nH
+* evens NF at the band edges (3.1 GHz grew worse below 2.5 nH, 7 GHz above 2.9 nH).
+XL0 rfin gnd blunc_ind l=2.7n
 * Lb: series peaking of the boost output into M1's gate: |A| stays 2.3 to 2.4 to 7 GHz (its
 * phase still lags, 26 to 54 degrees, from R2 and d2's capacitance).
 XLb d2 y blunc_ind l=4n
