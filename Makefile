@@ -7,7 +7,7 @@ CONFIG := signoff/blunc.toml
 BENCH  ?= sp
 CORNER ?= tt
 
-.PHONY: all deps test signoff sim lock clean growth
+.PHONY: all deps test signoff sim lock clean growth crossings
 
 all: test signoff
 
@@ -30,6 +30,10 @@ lock:
 # Once, outside CI: sp, noise and p1db with 20 % more gate capacitance at the RF devices.
 growth: deps
 	$(PYTHON) benches/growth.py
+
+# Once, outside CI: the benches at the crossings of the ranges that the five corners leave out.
+crossings: deps
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

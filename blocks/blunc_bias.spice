@@ -1,126 +1,128 @@
-* blunc_bias: current-mirror bias network. iref (50 uA, into the iref pin) sets every stage
-* current as a fixed ratio of iref:
-*   cg 10 (0.5 mA), boost 24 (1.2 mA), cs 132 (6.6 mA), sf 50 per side (2.5 mA each sink).
-* Each vb_* is the gate voltage of a one-finger replica of its RF device (same L, same 2 um
-* finger) whose drain sits at its device's drain voltage, so DIBL (about 50 mV of Vgs per volt
-* of Vds at L = 0.13 um) does not break the ratio.
-*
-* Resistor-sensed replicas. The cg drain sits only 0.125 V below vdd, too close for a pmos
-* current source (at Vsd = 0.15 V it gives 8-10 % less than its diode), so no replica is fed by
-* a pmos source. Each replica draws its current from vdd_bias through an rppd replica of its
-* stage's drain load, tapped at vtap = vdd - 0.125 V (the cg stage's drop, the smallest); a
-* pmos common-gate comparator (gate g, source at the tap) holds the tap at vref, the level that
-* the reference current ia makes across RT, by moving the replica's gate:
-*   I_rep = ia*RT/R_top - ib,   with ia = iref/6, ib = iref/12 (nmos mirror units of iref/12)
-* so each stage current is a ratio of iref and of rppd lengths, not of absolute values. Below
-* the tap, a second resistor brings the boost and cs replicas down to their own drain voltage
-* (vdd - I*R of the stage), so every replica drain tracks vdd and rppd as its device's does.
-* The comparator's drain is the gate line: one high-impedance node, decoupled by its cap_cmim,
-* is the loop's only slow pole (loop gain 31-51 dB, unity at 3-7 MHz, phase margin over 80
-* degrees at the four corners).
-*
-* Reference nmos mirror: iref/12 units of 1u/2u, each bottom device held at the reference
-* diode's Vds by a cascode (nmos of L = 2 to 5 um still move 12-17 % per volt of Vds).
-* To change a ratio: R_top = 0.125 V/(I_rep + ib) with I_rep = ratio*iref*(replica fingers)/
-* (stage fingers); rppd w = 1u: R = 256.9 ohm/um * l + 70 ohm (two heads), at tt.
+* blunc_bias: each vb_* is the gate voltage of a replica of its stage's device (2 um fingers,
+* L 0.13 um, the device's current density, its drain at the device's drain voltage), fed
+* ia*RT/R_top - ib from vdd_bias by a pmos comparator that holds its tap at vref; so each stage
+* current is its ratio of iref (cg 12.5, boost 24, cs 132, sf 50 a side). To re-ratio a stage:
+* its section's .param line (n*: replica fingers, i*: the device's current a finger, d*: its
+* drain drop) and one replica line a finger.
 .subckt blunc_bias iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias gnd
+* iu: one nmos unit (4u/8u), iref/12; ia = 2 units; vt: the taps' drop below vdd, the cg stage's
+* drain drop (0.625 mA into R1 and L1, 263.5 ohm).
+.param iu = {50u/12} ia = {2*iu} vt = 0.165
+* RT = vt/ia at w = 0.5 um (rppd: 260 ohm/sq on w + 6 nm, 35 ohm.um a head). Each top resistor
+* has RT's length and its width scaled by its current, so heads and body keep RT's shares and
+* the ratio holds at every corner and temperature.
+.param wt = 0.5u lt = {(vt/ia - 70/0.5)*(0.506/260)*1u}
 
-* ---- reference: iref into a cascoded nmos diode ----
-* MNR: 12 units (iref/12 = 4.17 uA each); moderate inversion, Vgs about 0.46 V at tt.
-XMNR y0 iref gnd gnd sg13_lv_nmos w=12u l=2u ng=12
-* MNRC: holds MNR's drain at vc - Vgs (0.25-0.35 V), the level every mirror bottom sits at.
+* reference: iref into a cascoded nmos diode
+* MNR: 12 units; 4u/8u units keep the mirrors' share of each stage's spread at 0.7 % (1u/2u
+* gave 2.5 %). Every unit is one 4 um finger: Vth moves 35 mV from 4 um to 16 um fingers.
+XMNR y0 iref gnd gnd sg13_lv_nmos w=48u l=8u ng=12
+* MNRC: holds MNR's drain at vc - Vgs, the level every mirror bottom sits at.
 XMNRC iref vc y0 gnd sg13_lv_nmos w=24u l=0.5u ng=12
-* MNP: one unit into the pmos diode MPD; no cascode, so that vc starts from iref alone
-* (a cascode gated by vc would let vc, MPD and MNP rest at zero together).
-XMNP qp iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
-* MPD: pmos diode, 4.17 uA, for vc only.
+* MNP: one unit into MPD, uncascoded, so that vc starts from iref alone (a cascode gated by vc
+* would let vc, MPD and MNP rest at zero together).
+XMNP qp iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMPD qp qp vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
-* MNQ, MNQC, MPQ: a cascoded unit into a second pmos diode, for the vb_cas stack; fed from
-* MPD instead, the stack ran 7 % high at tt and 16 % at ff_cold (MNP's Vds 0.93 V), q with it.
-XMNQ yq iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
+* MNQ, MNQC, MPQ: a cascoded unit into a second pmos diode, for the vb_cas stack.
+XMNQ yq iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMNQC qq vc yq gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XMPQ qq qq vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
-* MPVC, MVC: vc = Vgs of a 0.5u/4u diode at 4.17 uA (0.62-0.77 V), one cascode Vgs above y0.
+* MPVC, MVC: vc = Vgs of a 0.5u/4u diode at one unit (0.68 V at tt), a cascode Vgs above y0.
 XMPVC vc qp vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
 XMVC vc vc gnd gnd sg13_lv_nmos w=0.5u l=4u ng=1
 
-* ---- comparator reference: vref = vdd - ia*RT = vdd - 0.125 V ----
-* RT: 15 kOhm at ia = 8.33 uA; the replicas' top resistors are ratioed to it.
-XRT vdd_bias vref gnd rppd w=1u l=58.12u b=0
-* MA: diode at ia; two units of the comparators MB*, so all run at one current density.
-* W/L = 16 keeps them near weak inversion (MBF has only 0.14 V of Vsd at ss_cold); L = 2u for
-* output resistance, since their Vsd differ (0.14 to 0.67 V).
+* comparator reference: vref = vdd - ia*RT = vdd - vt
+XRT vdd_bias vref gnd rppd w={wt} l={lt} b=0
+* MA: diode at ia, two units of the comparators MB*, one current density; W/L = 16 keeps them
+* near weak inversion (MBF has 0.14 V of Vsd at ss_cold); L = 2u for output resistance.
 XMA g g vref vdd_bias sg13_lv_pmos w=64u l=2u ng=2
-* MNA, MNAC: ia = 2 units, cascoded.
-XMNA ya iref gnd gnd sg13_lv_nmos w=2u l=2u ng=2
+XMNA ya iref gnd gnd sg13_lv_nmos w=8u l=8u ng=2
 XMNAC g vc ya gnd sg13_lv_nmos w=4u l=0.5u ng=2
 
-* ---- cg replica: M1 (24u/12, 0.5 mA, drain vdd - 0.5 mA*250 ohm) ----
-* R1T: 2.727 kOhm = 0.125 V/(41.67 + 4.17) uA; the replica's drain is the tap itself.
-XR1T vdd_bias ecg gnd rppd w=1u l=10.34u b=0
-* M1R: one of M1's 12 fingers, 41.67 uA: ratio 10 = 12 * 41.67 uA / 50 uA.
-XM1R ecg vb_cg gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
-* MBCG: comparator, one unit; its drain is the gate line.
+* cg replica: M1 is m1f fingers, 15 at 0.625 mA; x, its source, sits rx above gnd (L0's series
+* resistance and the rfin route).
+.param ncg = 4 m1f = 15 icg = {0.625m/15} rx = 4.7
+XR1T vdd_bias ecg gnd rppd w={(wt+6n)*(ncg*icg+iu)/ia-6n} l={lt} b=0
+* M1R: 4 fingers, 167 uA. One instance a finger, so each draws its own mismatch, as the
+* drawn fingers do.
+XM1R1 ecg vb_cg s1r gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM1R2 ecg vb_cg s1r gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM1R3 ecg vb_cg s1r gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM1R4 ecg vb_cg s1r gnd sg13_lv_nmos w=2u l=0.13u ng=1
+* R1S: rx*m1f/ncg, so the replica's source sits at x's DC level (2.9 mV, 3 % of current).
+XR1S s1r gnd gnd rppd w=20u l={(rx*m1f/ncg - 3.5)*(20.006/260)*1u} b=0
+* MBCG: comparator, one unit at ib = iu; its drain is the gate line.
 XMBCG vb_cg g ecg vdd_bias sg13_lv_pmos w=32u l=2u ng=1
-XMNBG ybg iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
+XMNBG ybg iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMNBGC vb_cg vc ybg gnd sg13_lv_nmos w=2u l=0.5u ng=1
 * CCG: 2 pF, the loop's dominant pole and the line's RF ground.
 XCCG vb_cg gnd cap_cmim w=36.5u l=36.5u
 
-* ---- boost replica: M2 (48u/24, 1.2 mA, drain vdd - 1.2 mA*300 ohm) ----
-* R2T: 2.308 kOhm = 0.125 V/(50 + 4.17) uA.
-XR2T vdd_bias ebst gnd rppd w=1u l=8.71u b=0
-* R2B: 4.7 kOhm = (0.36 - 0.125) V/50 uA, the rest of the stage's drop.
-XR2B ebst d2r gnd rppd w=1u l=18.02u b=0
-* M2R: one of M2's 24 fingers, 50 uA: ratio 24.
-XM2R d2r vb_bst gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+* boost replica: M2 is 24 fingers at 1.2 mA, drain dbst below vdd (1.2 mA * 300 ohm).
+.param nbst = 4 ibst = {1.2m/24} dbst = 0.36
+XR2T vdd_bias ebst gnd rppd w={(wt+6n)*(nbst*ibst+iu)/ia-6n} l={lt} b=0
+* R2B: the rest of the stage's drop.
+XR2B ebst d2r gnd rppd w=1u l={((dbst-vt)/(nbst*ibst) - 70)*(1.006/260)*1u} b=0
+* M2R: 4 fingers, 200 uA.
+XM2R1 d2r vb_bst gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM2R2 d2r vb_bst gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM2R3 d2r vb_bst gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM2R4 d2r vb_bst gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 XMBBST vb_bst g ebst vdd_bias sg13_lv_pmos w=32u l=2u ng=1
-XMNBB ybb iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
+XMNBB ybb iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMNBBC vb_bst vc ybb gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XCBST vb_bst gnd cap_cmim w=36.5u l=36.5u
 
-* ---- cs replica: M3 (360u/180) under M3c (240u/120), 6.6 mA, d3 = vdd - 6.6 mA*80 ohm ----
-* R3T: 3.061 kOhm = 0.125 V/(36.67 + 4.17) uA.
-XR3T vdd_bias ecs gnd rppd w=1u l=11.64u b=0
-* R3B: 10.99 kOhm = (0.528 - 0.125) V/36.67 uA; d3r follows d3.
-XR3B ecs d3r gnd rppd w=1u l=42.51u b=0
-* M3CR: cascode replica, one finger of 1.33 um at M3c's density (36.67 uA as 55 uA per 2 um).
-* A 2 um finger at 2/3 of that density put M3R's drain 31 mV high (-2.5 %); the narrow
-* finger's own Vth offset leaves it 6-9 mV low (about +0.5 %).
-XM3CR d3r vb_cas s3r gnd sg13_lv_nmos w=1.33u l=0.13u ng=1
-* M3R: one of M3's 180 fingers, 36.67 uA: ratio 132 = 180 * 36.67 uA / 50 uA.
-XM3R s3r vb_cs gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+* cs replica: M3 is 144 fingers at 6.6 mA under M3c (240 um), which carries 5.53 mA at tt (the
+* bleed takes the rest) into R3 and L3 (89.5 ohm): d3 sits dcs below vdd, jcas is M3c's current
+* a metre. ncsc: the cascode replica's fingers, near 2 um each.
+.param ncs = 4 ics = {6.6m/144} dcs = 0.50 jcas = {5.53m/240u} ncsc = 3
+XR3T vdd_bias ecs gnd rppd w={(wt+6n)*(ncs*ics+iu)/ia-6n} l={lt} b=0
+XR3B ecs d3r gnd rppd w=1u l={((dcs-vt)/(ncs*ics) - 70)*(1.006/260)*1u} b=0
+* M3CR: cascode replica at M3c's density (fingers on the 10 nm grid), so M3R's drain sits at M3's.
+XM3CR d3r vb_cas s3r gnd sg13_lv_nmos w={ncsc*10n*floor(ncs*ics/jcas/ncsc/10n+0.5)} l=0.13u ng={ncsc}
+* M3R: 4 fingers, 183 uA.
+XM3R1 s3r vb_cs gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM3R2 s3r vb_cs gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM3R3 s3r vb_cs gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+XM3R4 s3r vb_cs gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
 XMBCS vb_cs g ecs vdd_bias sg13_lv_pmos w=32u l=2u ng=1
-XMNBC ybc iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
+XMNBC ybc iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMNBCC vb_cs vc ybc gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XCCS vb_cs gnd cap_cmim w=36.5u l=36.5u
 
-* ---- cascode bias: vb_cas = Vgs(M3c) + q, q = 25 uA * RQ = 0.30 V = M3's Vdsat + 0.1 V ----
-* MPCAS: 6 units of MPQ, 25 uA; W/L = 96 stays in weak inversion, so vb_cas can rise to
-* within 0.08 V of vdd_bias (ss_cold wants 1.02 V at 1.08 V: there M3 gets 77 mV).
-XMPCAS vb_cas qq vdd_bias vdd_bias sg13_lv_pmos w=96u l=1u ng=6
-* RW: 13.2 kOhm drops 0.33 V, so MCD's Vds (0.34-0.43 V) is near M3c's, not a Vgs.
-XRW vb_cas wcd gnd rppd w=1u l=51.11u b=0
-* MCD: one finger of 1 um at 25 uA, M3c's density (27.5 uA/um) within 10 %.
-XMCD wcd vb_cas q gnd sg13_lv_nmos w=1u l=0.13u ng=1
-* RQ: 12.0 kOhm at 25 uA; q is M3's drain voltage (about 110 mV over its Vdsat at tt).
+* cascode bias: vb_cas = Vgs(M3c) + q, q = RQ*(16.7 uA + (vdd - q)/RQV), about 0.30 V at 1.08 V
+* and 27 mV more at 1.32 V, where M3's Vdsat is larger (cold, fast) and the cascode has room.
+* MPCAS: 4 times MPQ, 16.7 uA; W/L = 64 stays in weak inversion, so vb_cas can rise to within
+* 0.08 V of vdd_bias.
+XMPCAS vb_cas qq vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=4
+* RW: 19.8 kOhm drops 0.33 V, so MCD's Vds (0.34-0.43 V) is near M3c's, not a Vgs.
+XRW vb_cas wcd gnd rppd w=1u l=76.8u b=0
+* MCD: one finger of 0.67 um at 16.7 uA, M3c's density (5.53 mA on 240 um at tt) within 10 %.
+XMCD wcd vb_cas q gnd sg13_lv_nmos w=0.67u l=0.13u ng=1
+* RQ: 12.0 kOhm; q is M3's drain voltage (about 110 mV over its Vdsat at tt).
 XRQ q gnd gnd rppd w=1u l=46.4u b=0
+* RQV: 94 kOhm from vdd_bias: dq/dvdd = RQ/(RQ + RQV) = 0.11, so M3 keeps 100 mV at ff_cold
+* (94 mV with q from iref alone) while the cascode keeps it at ff_hot.
+XRQV vdd_bias q gnd rppd w=0.5u l=183u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas gnd cap_cmim w=36.5u l=36.5u
 
-* ---- sf replica: sink (40u/20, 2.5 mA) under a follower (120u/60, gate and drain at vdd) ----
-* R4T: 967.7 ohm = 0.125 V/(125 + 4.17) uA; w = 2u halves the heads' share (4 %), whose
-* temperature coefficient differs from the body's.
-* Sink size is the sf block's: for N-finger sinks at ratio 50, I_rep = 2.5 mA/N and
-* R4T = 0.125 V/(I_rep + 4.17 uA); w = 2u: R = 128.8 ohm/um * l + 35 ohm. This is the one edit.
-XR4T vdd_bias esf gnd rppd w=2u l=7.24u b=0
-* MFR: follower replica, 3 of 60 fingers at 41.7 uA a finger (the follower's density), gate at
-* vdd_bias: its source sits at vdd - Vgs(follower), the sinks' drain voltage at every corner.
-XMFR esf vdd_bias sfr gnd sg13_lv_nmos w=6u l=0.13u ng=3
-* MSR: one of a sink's 20 fingers, 125 uA: ratio 50 = 20 * 125 uA / 50 uA.
-XMSR sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1
+* sf replica: each sink is 40 fingers (L = 0.26 um) at 2.5 mA under a follower of 50 fingers
+* (ifol a finger); the follower replica runs nfr fingers, near nsf*isf/ifol, at the follower's
+* density. One sink finger costs 62.5 uA.
+.param nsf = 4 isf = {2.4m/40} ifol = {2.4m/50} nfr = 5
+XR4T vdd_bias esf gnd rppd w={(wt+6n)*(nsf*isf+iu)/ia-6n} l={lt} b=0
+* MFR: follower replica, gate at vdd_bias: its source sits at vdd - Vgs(follower), the sinks'
+* drain voltage at every corner.
+XMFR esf vdd_bias sfr gnd sg13_lv_nmos w={nfr*10n*floor(2u*nsf*isf/ifol/nfr/10n+0.5)} l=0.13u ng={nfr}
+* MSR: 4 sink fingers at the sinks' L, 250 uA.
+XMSR1 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
+XMSR2 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
+XMSR3 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
+XMSR4 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
 XMBSF vb_sf g esf vdd_bias sg13_lv_pmos w=32u l=2u ng=1
-XMNBF ybf iref gnd gnd sg13_lv_nmos w=1u l=2u ng=1
+XMNBF ybf iref gnd gnd sg13_lv_nmos w=4u l=8u ng=1
 XMNBFC vb_sf vc ybf gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XCSF vb_sf gnd cap_cmim w=36.5u l=36.5u
 .ends blunc_bias

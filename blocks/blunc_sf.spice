@@ -20,11 +20,12 @@ XCSN d3 gn cap_cmim w=36.5u l=36.5u
 * 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
 XRGP gp vdd_sf gnd rppd w=0.5u l=38.6u b=0
 XRGN gn vdd_sf gnd rppd w=0.5u l=38.6u b=0
-* Sinks: 20 fingers of 2 um, 2.5 mA each at tt. Narrow keeps gm_s (whose noise current goes
-* straight into the port) low; 20 fingers, not 15, so that the bias block's one-finger replica
-* carries 125 uA (1/20) and the bias stays within its 0.4 mA, and Vdsat is lower at ss_cold.
-XMSP outp sbp gnd gnd sg13_lv_nmos w=40u l=0.13u ng=20
-XMSN outn sbn gnd gnd sg13_lv_nmos w=40u l=0.13u ng=20
+* Sinks: 40 fingers of 2 um at L = 0.26 um, 2.5 mA each at tt: the W/L (and so Vdsat and
+* gm_s, whose noise current goes straight into the port) of 20 fingers at 0.13 um, with four
+* times the area, so the bias block's four replica fingers (62.5 uA each) spread half as much
+* for the current that two 0.13 um fingers took.
+XMSP outp sbp gnd gnd sg13_lv_nmos w=80u l=0.26u ng=40
+XMSN outn sbn gnd gnd sg13_lv_nmos w=80u l=0.26u ng=40
 * Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
 * noise off the sink gate at RF.
 XRBP vb_sf sbp gnd rppd w=0.5u l=18u b=0

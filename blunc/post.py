@@ -82,7 +82,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import band, dft, noise, oplog, raw, review, rf
+from . import band, dft, noise, oplog, raw, review, rf, startup
 
 GHZ = 1e9
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz  # numpy 2 renamed it
@@ -113,6 +113,8 @@ def bench_sp(folder: Path, args) -> list[tuple[str, float]]:
         ("mu_min", band.worst(f, rf.mu_mixed(m), 0.1 * GHZ, 20 * GHZ, "min")),
         ("gain_imbalance_db", band.at(f, rf.gain_imbalance_db(s), 5 * GHZ)),
         ("phase_imbalance_deg", band.at(f, rf.phase_imbalance_deg(s), 5 * GHZ)),
+        ("phase_imbalance_max_deg", band.worst(f, np.abs(rf.phase_imbalance_deg(s)), 3.1 * GHZ, 7 * GHZ, "max")),
+        ("gain_imbalance_max_db", band.worst(f, np.abs(rf.gain_imbalance_db(s)), 3.1 * GHZ, 7 * GHZ, "max")),
     ]
 
 
@@ -257,7 +259,7 @@ def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
 
 
 BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": bench_power, "kick": bench_kick,
-           "log": lambda folder, args: []}
+           "startup": startup.bench, "log": lambda folder, args: []}
 
 
 # --- command line --------------------------------------------------------------
@@ -293,6 +295,8 @@ def _parser() -> argparse.ArgumentParser:
                        help='stage currents over i_ref, e.g. "cg=12,boost=24,cs=120,sf=100"')
     kick = sub.add_parser("kick", parents=[common], help="ringing after current kicks")
     kick.add_argument("--kick-time", type=float, default=1e-9, help="time of the kick, s (1e-9)")
+    startup.add_arguments(sub.add_parser("startup", parents=[common],
+                                         help="stage currents after a supply ramp; gate lines' overshoot after a reference step"))
     return parser
 
 
