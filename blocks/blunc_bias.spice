@@ -108,15 +108,15 @@ XRQV vdd_bias q gnd rppd w=0.5u l=183u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas gnd cap_cmim w=36.5u l=36.5u
 
-* sf replica: each sink is 40 fingers (L = 0.26 um) at 2.5 mA under a follower of 50 fingers
+* sf replica: each sink is 40 fingers (L = 0.26 um) at 2.4 mA under a follower of 50 fingers
 * (ifol a finger); the follower replica runs nfr fingers, near nsf*isf/ifol, at the follower's
-* density. One sink finger costs 62.5 uA.
+* density. One sink finger costs 60 uA.
 .param nsf = 4 isf = {2.4m/40} ifol = {2.4m/50} nfr = 5
 XR4T vdd_bias esf gnd rppd w={(wt+6n)*(nsf*isf+iu)/ia-6n} l={lt} b=0
 * MFR: follower replica, gate at vdd_bias: its source sits at vdd - Vgs(follower), the sinks'
 * drain voltage at every corner.
 XMFR esf vdd_bias sfr gnd sg13_lv_nmos w={nfr*10n*floor(2u*nsf*isf/ifol/nfr/10n+0.5)} l=0.13u ng={nfr}
-* MSR: 4 sink fingers at the sinks' L, 250 uA.
+* MSR: 4 sink fingers at the sinks' L, 240 uA.
 XMSR1 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR2 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR3 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
