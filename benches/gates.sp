@@ -4,6 +4,7 @@ blunc gates bench: each RF device's gate capacitances at its operating point (de
 * each between the same nodes, as finger-by-finger extraction adds it.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 Rin rfin 0 50

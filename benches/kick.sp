@@ -7,6 +7,7 @@ blunc kick bench: the project's own stability row (design review R8)
 * case's ring ratio (late over early deviation) and the worst, ring_ratio_max.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 .param rin=50

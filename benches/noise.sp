@@ -6,6 +6,7 @@ blunc noise bench: NF of v(outp) - v(outn) against the 50 ohm source, 3.1 to 7 G
 * and each device group's term of the noise factor at 3.1, 5 and 7 GHz: design review R2, R3).
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 Vs  src 0 dc 0 ac 1

@@ -5,6 +5,7 @@ blunc p1db bench: gain from a transient with a -24 dBm tone at 5 GHz against sma
 * sds21_5g_db, gain_error_db), DFT over whole periods after 4 ns of settling.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 V1 rfin 0 dc 0 ac 1 sin(0 39.905m 5e9) portnum 1 z0 50

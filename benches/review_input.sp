@@ -6,6 +6,7 @@ blunc input review bench: design-review findings R1, R2 and R4 at single frequen
 * Printed as name = value by echo, from node-voltage ratios of one .ac sweep.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 Vs  src 0 dc 0 ac 1
@@ -15,9 +16,9 @@ Rln pn 0 50
 .control
 * 40 points 100 MHz apart: index 0 is 3.1 GHz, 19 is 5 GHz, 39 is 7 GHz.
 ac lin 40 3.1e9 7e9
-let k = mag(v(xdut.xcore.xcs.g3) / v(xdut.xcore.x))
-let h1 = v(xdut.xcore.d1) / v(xdut.xcore.x)
-let h3 = -v(xdut.xcore.d3) / v(xdut.xcore.x)
+let k = mag(v(xdut.xcore.g3) / v(xdut.rfin_c))
+let h1 = v(xdut.xcore.d1) / v(xdut.rfin_c)
+let h3 = -v(xdut.xcore.d3) / v(xdut.rfin_c)
 let h1m = mag(h1)
 let h3m = mag(h3)
 let bal = db(h1 / h3)

@@ -4,17 +4,17 @@ blunc_sf bench: source-follower pair, 225 ohm drive in antiphase, 50 ohm ports
 * input at d1 from Im(Y)/w and 1/Re(Y) at 5 GHz), and from the operating point the outputs,
 * the current a side and the least Vds - Vdsat of the two sinks and of the two followers.
 * Supply pin vdd_sf fed from {vdd} through a 0 V source that measures the pair's current.
+.include $ROOT/blocks/blunc_sf.spice
 Vdd vdd 0 {vdd}
 Vsf vdd vdd_sf 0
-* Sink bias: a diode-connected replica of one sink finger (2 um, L 0.13 um), 1/20 of a sink,
-* fed from an ideal bench source (the bias block's mirrored share of iref on chip). 132 uA, not
-* 2.5 mA / 20 = 125 uA, gives about 2.5 mA a side at tt: this plain replica sits at
-* Vds = Vgs, the sink at the output, and DIBL takes the difference (the bias block holds its
-* replica's drain at the output's level instead).
-Iref vdd vb_sf 132u
-XMR vb_sf vb_sf 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+* Sink bias: a diode-connected replica of one sink finger (2 um, L 0.26 um), 1/40 of a sink,
+* fed from an ideal bench source (the bias block's mirrored share of iref on chip). 62 uA, not
+* 2.4 mA / 40 = 60 uA: this plain replica sits at Vds = Vgs, the sink at the output, and
+* DIBL takes the difference (the bias block holds its replica's drain at the output's level).
+Iref vdd vb_sf 62u
+XMR vb_sf vb_sf 0 0 sg13_lv_nmos w=2u l=0.26u ng=1
 * Device under test; Vid1 measures the current into the d1 port (input admittance).
-XDUT d1x d3 outp outn vb_sf vdd_sf 0 blunc_sf
+XDUT d1x d3 outp outn vb_sf vdd_sf gp gn sbp sbn 0 blunc_sf
 Vid1 d1 d1x 0
 * d1 and d3 driven in antiphase from the drains' 225 ohm, at the drains' DC levels.
 Vs1 s1 0 DC {vdd - 0.15} AC 1
@@ -47,7 +47,7 @@ echo "sink_vds_vdsat_mv = $&sink_margin"
 echo "sf_vds_vdsat_mv = $&sf_margin"
 ac lin 391 3.1G 7G
 let g = mag(v(outp) / v(d1))
-let gg = mag(v(outp) / v(xdut.gp))
+let gg = mag(v(outp) / v(gp))
 let y = i(Vid1) / v(d1)
 let cin = 1e15 * imag(y) / (2 * pi * frequency)
 let rpar = 1e-3 / real(y)

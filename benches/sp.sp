@@ -5,6 +5,7 @@ blunc sp bench: three-port S-parameters, 0.1 to 20 GHz
 * sds21_5g_db, mu_min, gain_imbalance_db and phase_imbalance_deg.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 .include $ROOT/benches/fixture.inc
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50

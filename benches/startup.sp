@@ -4,6 +4,7 @@ blunc startup bench: start-up from a supply ramp, then a 10 % step of the refere
 * 1 ns edge. Post step: python3 -m blunc.post startup (design review F4).
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
+.include $ROOT/blocks/blunc_routes.spice
 .include $ROOT/blocks/blunc.spice
 Xdut rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias 0 blunc
 * ramp: 0 to 1 in 1 us; vdd is {vdd} times it, and each supply pin is fed from vdd through

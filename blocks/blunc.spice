@@ -1,7 +1,11 @@
-* blunc: the macro. The drawn core plus the four inductors that stay outside it, each a
-* blunc_ind (Q = 8). Sizes from the tt schematic runs recorded in doc/design_review.rst.
+* blunc: the macro. The drawn core, the four inductors that stay outside it (each a blunc_ind,
+* Q = 8) and the resistances of the core's routes that the noise figure feels (blunc_routes,
+* generated from the drawn layout), which a capacitance-only extraction leaves out.
 .subckt blunc rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias gnd
-Xcore rfin y d2 n1 n3 outp outn iref vdd_bst vdd_cs vdd_sf vdd_bias gnd blunc_core
+Xcore rfin_c y d2 n1_c n3_c outp outn iref vdd_bst_c vdd_cs_c vdd_sf_c vdd_bias gnd_c gnd_cs_c
++ blunc_core
+Xroutes rfin rfin_c gnd gnd_c gnd gnd_cs_c n1 n1_c n3 n3_c vdd_bst vdd_bst_c vdd_cs vdd_cs_c
++ vdd_sf vdd_sf_c blunc_routes
 * L0: DC return of x (M1's source) and resonance of x's capacitance (0.34 to 0.37 pF plain,
 * about 0.45 pF with the drawn devices' growth) near the band's geometric centre; 2.7 nH
 * evens NF at the band edges (3.1 GHz grew worse below 2.5 nH, 7 GHz above 2.9 nH).

@@ -96,15 +96,20 @@ XCCS vb_cs gnd cap_cmim w=36.5u l=36.5u
 * MPCAS: 4 times MPQ, 16.7 uA; W/L = 64 stays in weak inversion, so vb_cas can rise to within
 * 0.08 V of vdd_bias.
 XMPCAS vb_cas qq vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=4
-* RW: 19.8 kOhm drops 0.33 V, so MCD's Vds (0.34-0.43 V) is near M3c's, not a Vgs.
-XRW vb_cas wcd gnd rppd w=1u l=76.8u b=0
+* RW: 19.8 kOhm drops 0.33 V, so MCD's Vds (0.34-0.43 V) is near M3c's, not a Vgs; two
+* halves, so that the drawn row stays short.
+XRW1 vb_cas rwm gnd rppd w=1u l=38.4u b=0
+XRW2 rwm wcd gnd rppd w=1u l=38.4u b=0
 * MCD: one finger of 0.67 um at 16.7 uA, M3c's density (5.53 mA on 240 um at tt) within 10 %.
 XMCD wcd vb_cas q gnd sg13_lv_nmos w=0.67u l=0.13u ng=1
 * RQ: 12.0 kOhm; q is M3's drain voltage (about 110 mV over its Vdsat at tt).
 XRQ q gnd gnd rppd w=1u l=46.4u b=0
-* RQV: 94 kOhm from vdd_bias: dq/dvdd = RQ/(RQ + RQV) = 0.11, so M3 keeps 100 mV at ff_cold
-* (94 mV with q from iref alone) while the cascode keeps it at ff_hot.
-XRQV vdd_bias q gnd rppd w=0.5u l=183u b=0
+* RQV: 94 kOhm from vdd_bias, in four quarters: dq/dvdd = RQ/(RQ + RQV) = 0.11, so M3 keeps
+* 100 mV at ff_cold (94 mV with q from iref alone) while the cascode keeps it at ff_hot.
+XRQV1 vdd_bias rq1 gnd rppd w=0.5u l=45.75u b=0
+XRQV2 rq1 rq2 gnd rppd w=0.5u l=45.75u b=0
+XRQV3 rq2 rq3 gnd rppd w=0.5u l=45.75u b=0
+XRQV4 rq3 q gnd rppd w=0.5u l=45.75u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas gnd cap_cmim w=36.5u l=36.5u
 

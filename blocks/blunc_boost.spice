@@ -1,6 +1,6 @@
 * blunc_boost: common-source gm-boost stage. M2 senses x through Cb2 and drives M1's gate
 * with gain -A = -gm2*R2 through the series-peaking inductor Lb (d2 to y, outside the core).
-.subckt blunc_boost x d2 vb_bst vdd_bst gnd
+.subckt blunc_boost x d2 vb_bst vdd_bst g2 gnd
 * M2: gm2 about 11 mS at 1.2 mA; 24 fingers of 2 um. A = gm2*(R2 || 1/gds2) about 2.3.
 XM2 d2 g2 gnd gnd sg13_lv_nmos w=48u l=0.13u ng=24
 * Cb2: 1 pF, about 7 times M2's input (Cgs plus Cgd times 1+A, about 0.14 pF).

@@ -1,7 +1,7 @@
 * blunc_cg: common-gate matching stage. M1's source is the input node x (DC 0 V through L0);
 * its gate is driven by the boost stage at -A*v(x) through Cg1, so (1+A)*gm1*Rs = 1 matches
 * the input. R1 is the common-gate drain load, shunt-peaked by L1 (n1 to vdd_cg, outside).
-.subckt blunc_cg x y d1 n1 vb_cg gnd
+.subckt blunc_cg x y d1 n1 vb_cg g1 gnd
 * M1: 15 fingers of 2 um at 0.625 mA (12.5 x iref), gm1 about 6.5 mS, so (1+A)*gm1*Rs is near 1
 * and v(d1) reaches R1/Rs * v(x): with 12 fingers it was 0.8 and d3 and the output lost 1.9 dB.
 XM1 d1 g1 x gnd sg13_lv_nmos w=30u l=0.13u ng=15

@@ -5,11 +5,12 @@
 * then feeds part of M3's current into s3, so R3 carries less DC for the same R3. A small
 * replica of the load (XBC, XBK, XBRX) sets the bleed, which falls as vdd rises: 0.7 mA at tt,
 * none at ff_cold.
-.subckt blunc_cs x d3 n3 vb_cs vb_cas vdd_cs gnd
-* M3: 144 fingers of 2 um at 6.6 mA, about 65 mS; its noise term gamma/(k^2*gm3*Rs) wants
+.subckt blunc_cs x d3 n3 vb_cs vb_cas vdd_cs g3 s3 gnd_cs gnd
+* M3: source on gnd_cs, its own return (its route resistance is put back outside the core),
+* body on the substrate's gnd. 144 fingers of 2 um at 6.6 mA, about 65 mS; its noise term gamma/(k^2*gm3*Rs) wants
 * it wide, but its input is most of C at x (about 0.6 pF at 180 fingers), and C at x sets
 * M1's uncancelled residual at the band edges: 144 fingers gave 0.2 dB less NF at ss_hot.
-XM3 s3 g3 gnd gnd sg13_lv_nmos w=288u l=0.13u ng=144
+XM3 s3 g3 gnd_cs gnd sg13_lv_nmos w=288u l=0.13u ng=144
 * M3c: cascode; its source admittance (gm3c 45 to 56 mS) holds M3's Miller factor near 2,
 * two thirds of M3's width to keep d3's capacitance down (wider lags h3 at 7 GHz).
 XM3c d3 vb_cas s3 gnd sg13_lv_nmos w=240u l=0.13u ng=120

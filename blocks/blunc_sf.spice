@@ -6,7 +6,7 @@
 * Gain a side into 50 ohm:
 *   G = gm / (gm + gmb + gds_f + gds_s + 1/50) * Csf / (Csf + Cin),  Cin = Cgd + Cgs*(1 - G).
 * The pair is symmetric: the n side copies the p side device for device.
-.subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gnd
+.subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gp gn sbp sbn gnd
 * Followers: 50 fingers of 2 um at 2.4 mA (2.5 mA bought 0.1 dB of Sds21 for 0.24 mW).
 * Cin (Cgd + Cgs*(1 - G)) is most of d1's capacitance, and d1's pole (R1 = 250 ohm) bounds
 * the band: 100 um keeps Cin near 85 fF; 120 um gave 0.45 dB more NF margin at 3.1 GHz but

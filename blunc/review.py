@@ -45,7 +45,7 @@ GROUPS = {
     "gate_r_m2_m3": r"xcore\.(xboost\.xrg2|xcs\.xrg3)\.",
     "l0": r"xl0\.",
     "l1_l3": r"xl[13]\.",
-    "wires": r"xcore\.rw_",
+    "wires": r"xroutes\.",
     "bias": r"xcore\.xbias\.",
     "capacitors": r"xcore\.x\w+\.xc\w+\.r1$",
 }

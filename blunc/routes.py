@@ -1,44 +1,59 @@
-"""Route resistances of the drawn core, from the layout script's route report.
+"""Route resistances of the drawn core, from the layout script's route network.
 
     python3 -m blunc.routes build/layout/blunc_core.routes.json -o blocks/blunc_routes.spice
 
-Each net of the report (layout/blunc_core.py writes CELL.routes.json) is a tree: a port, a
-trunk and tracks that carry the net's whole current, and straps that each feed one device.
+layout/blunc_core.py writes, for each net whose resistance the noise figure feels, its drawn
+network: edges between nodes, each a metal segment (layer, length, width) or a via array (via
+layer, cuts), the net's ports at the core's edge, and each device's pins. Here
 
-    R_net = sum(R_series)  +  1 / sum(1 / R_strap)  +  sum over via layers of R_cut / n_cuts
-    R_segment = Rsh(layer) * length / width
+    R_edge = Rsh(layer) * length / width      or      R_cut(via) / cuts
 
-The series part is counted whole (an upper bound where tracks share the current), the straps
-in parallel, and each via layer's cuts in parallel. Sheet and cut resistances are the kit's
-tech LEF figures (sg13g2_tech.lef), one value at every temperature.
+with the kit's tech LEF figures (sg13g2_tech.lef, one value at every temperature), and
+R(port -> device) is the resistance between the ports tied together and the device's pins tied
+together: the network's Laplacian, solved with a unit current from the port into the pins.
+A macro pin's resistor (blunc_routes, outside the extracted core) takes the largest R over
+the devices of its net, so every device sees at least its own route.
 """
 
 from __future__ import annotations
 
 import argparse
+import fnmatch
 import json
-import math
+import re
 import sys
 from pathlib import Path
 
-# ohm per square (RESISTANCE RPERSQ) and ohm per cut (RESISTANCE), sg13g2_tech.lef
-SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103,
-         "TopMetal1": 0.021, "TopMetal2": 0.0145}
-CUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
-       "TopVia1": 4.0, "TopVia2": 2.2}
-SERIES = ("port", "trunk", "track")
-PARALLEL = ("strap",)
+import numpy as np
 
-# macro pin: (core pin, net of the report); the resistor sits between them, outside the core
+SHEET = {"Metal1": 0.135, "Metal2": 0.103, "Metal3": 0.103, "Metal4": 0.103, "Metal5": 0.103,
+         "TopMetal1": 0.021, "TopMetal2": 0.0145}  # ohm per square, RESISTANCE RPERSQ
+CUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
+       "TopVia1": 4.0, "TopVia2": 2.2}  # ohm per cut, RESISTANCE
+
+# net of the report: (where its current enters: "port" or a device, [devices it feeds]); device
+# names are the layout's (block_device), a piece's [k/n] dropped, shell patterns allowed
+ROUTES = {
+    "rfin": ("port", ["Xcg_XM1", "Xcs_XCb3", "Xboost_XCb2"]),
+    "g3": ("Xcs_XCb3", ["Xcs_XM3"]),
+    "gnd": ("port", ["Xboost_XM2", "Xsf_XMS?"]),
+    "gnd_cs": ("port", ["Xcs_XM3"]),
+    "n1": ("port", ["Xcg_XR1"]),
+    "n3": ("port", ["Xcs_XR3"]),
+    "vdd_bst": ("port", ["Xboost_XR2"]),
+    "vdd_cs": ("port", ["Xcs_XB*"]),
+    "vdd_sf": ("port", ["Xsf_XMF?"]),
+}
+# macro net: (core pin, [nets of the report whose worst R it carries])
 PINS = {
-    "rfin": ("rfin_c", "rfin"),
-    "gnd": ("gnd_c", "gnd"),
-    "gnd_cs": ("gnd_cs_c", "gnd_cs"),
-    "n1": ("n1_c", "n1"),
-    "n3": ("n3_c", "n3"),
-    "vdd_bst": ("vdd_bst_c", "vdd_bst"),
-    "vdd_cs": ("vdd_cs_c", "vdd_cs"),
-    "vdd_sf": ("vdd_sf_c", "vdd_sf"),
+    "rfin": ("rfin_c", ["rfin", "g3"]),  # M3's gate route added in series: a bound, not split out
+    "gnd": ("gnd_c", ["gnd"]),
+    "gnd_cs": ("gnd_cs_c", ["gnd_cs"]),
+    "n1": ("n1_c", ["n1"]),
+    "n3": ("n3_c", ["n3"]),
+    "vdd_bst": ("vdd_bst_c", ["vdd_bst"]),
+    "vdd_cs": ("vdd_cs_c", ["vdd_cs"]),
+    "vdd_sf": ("vdd_sf_c", ["vdd_sf"]),
 }
 
 
@@ -46,69 +61,99 @@ class RouteError(ValueError):
     """A route report that does not give a net's resistance."""
 
 
-def segment_ohm(seg: dict) -> float:
-    """Rsh(layer) * length / width of one drawn segment."""
-    layer = seg.get("layer")
+def edge_ohm(geometry: dict) -> float:
+    """Rsh * length / width of a segment, or R_cut / cuts of a via array."""
+    if "via" in geometry:
+        via, cuts = geometry["via"], int(geometry.get("cuts", 0))
+        if via not in CUT or cuts < 1:
+            raise RouteError(f"via array {geometry}: no cut resistance or no cut")
+        return CUT[via] / cuts
+    layer = geometry.get("layer")
     if layer not in SHEET:
-        raise RouteError(f"segment on layer {layer!r}: no sheet resistance for it")
-    length, width = float(seg["length_um"]), float(seg["width_um"])
-    if not (length >= 0 and width > 0 and math.isfinite(length) and math.isfinite(width)):
-        raise RouteError(f"segment on {layer}: length {length} and width {width} make no resistance")
+        raise RouteError(f"segment {geometry}: no sheet resistance for its layer")
+    length, width = float(geometry["length_um"]), float(geometry["width_um"])
+    if not (length >= 0 and width > 0):
+        raise RouteError(f"segment {geometry}: length and width make no resistance")
     return SHEET[layer] * length / width
 
 
-def net_ohm(net: dict, name: str = "net") -> dict[str, float]:
-    """The net's resistance from its port to its devices, and its three parts."""
-    series = strap_g = 0.0
-    uses = set()
-    for seg in net.get("routes", []):
-        use = seg.get("use")
-        uses.add(use)
-        if use in SERIES:
-            series += segment_ohm(seg)
-        elif use in PARALLEL:
-            r = segment_ohm(seg)
-            strap_g += 1.0 / r if r > 0 else math.inf
-        else:
-            raise RouteError(f"{name}: a segment of use {use!r} (expected {SERIES + PARALLEL})")
-    if not uses:
-        raise RouteError(f"{name}: the report holds no route")
-    straps = 1.0 / strap_g if strap_g else 0.0
-    vias = 0.0
-    for layer, count in net.get("vias", {}).items():
-        if layer not in CUT:
-            raise RouteError(f"{name}: via layer {layer!r} has no cut resistance")
-        if int(count) < 1:
-            raise RouteError(f"{name}: {count} cuts on {layer}")
-        vias += CUT[layer] / int(count)
-    return {"series": series, "straps": straps, "vias": vias, "total": series + straps + vias}
+def _pins(network: dict, pattern: str) -> list[str]:
+    """Every pin of the devices that match pattern, a device's pieces ([k/n]) together."""
+    return [pin for device, pins in (network.get("pins") or {}).items()
+            if fnmatch.fnmatchcase(re.sub(r"\[\d+/\d+\]$", "", device), pattern) for pin in pins]
 
 
-def report_ohms(report: dict, nets) -> dict[str, dict[str, float]]:
-    """net_ohm of each named net; a net the report lacks is an error."""
-    found = report.get("nets")
-    if not isinstance(found, dict):
-        raise RouteError("the report has no 'nets'")
-    missing = [n for n in nets if n not in found]
-    if missing:
-        raise RouteError(f"the report lacks the nets {', '.join(missing)}")
-    return {n: net_ohm(found[n], n) for n in nets}
+def resistance(network: dict, device: str, name: str = "net", source: str = "port") -> float:
+    """R between the network's ports (or the source device's pins), tied, and the device's pins, tied."""
+    ports = network.get("ports") or [] if source == "port" else _pins(network, source)
+    pins = _pins(network, device)
+    if not ports or not pins:
+        raise RouteError(f"{name}: no pin of {source}, or none of {device}")
+    index: dict[str, int] = {}
+    for node in list(ports) + list(pins):
+        index.setdefault(node, len(index))
+    edges = []
+    for a, b, _, geometry in network.get("edges", []):
+        edges.append((index.setdefault(a, len(index)), index.setdefault(b, len(index)), edge_ohm(geometry)))
+    # ports become node 0, the device's pins node 1: tie them by renumbering
+    tie = {index[p]: 0 for p in ports} | {index[p]: 1 for p in pins}
+    other = sorted(set(range(len(index))) - set(tie))
+    renumber = tie | {n: 2 + i for i, n in enumerate(other)}
+    size = 2 + len(other)
+    g = np.zeros((size, size))
+    for a, b, ohm in edges:
+        a, b = renumber[a], renumber[b]
+        if a == b:
+            continue
+        if ohm <= 0:
+            raise RouteError(f"{name}: an edge of {ohm} ohm")
+        g[a, a] += 1 / ohm
+        g[b, b] += 1 / ohm
+        g[a, b] -= 1 / ohm
+        g[b, a] -= 1 / ohm
+    # node 1 (the pins) is the reference; a unit current enters at node 0 (the ports)
+    keep = [n for n in range(size) if n != 1]
+    reduced = g[np.ix_(keep, keep)]
+    current = np.zeros(len(keep))
+    current[0] = 1.0
+    try:
+        v = np.linalg.lstsq(reduced, current, rcond=None)[0]
+    except np.linalg.LinAlgError as error:
+        raise RouteError(f"{name}: the network does not solve ({error})") from None
+    if not np.allclose(reduced @ v, current, atol=1e-9):
+        raise RouteError(f"{name}: the ports do not reach the pins of {device}")
+    return float(v[0])
 
 
-def spice(report: dict, source: str, pins: dict = PINS) -> str:
+def net_ohms(report: dict, net: str, routes: dict = ROUTES) -> dict[str, float]:
+    """R from where the net's current enters to each device it feeds."""
+    found = (report.get("nets") or {}).get(net)
+    if not found or "network" not in found:
+        raise RouteError(f"the report has no network for the net {net}")
+    if net not in routes:
+        raise RouteError(f"no devices are named for the net {net}")
+    source, devices = routes[net]
+    return {device: resistance(found["network"], device, net, source) for device in devices}
+
+
+def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES) -> str:
     """The subcircuit blunc_routes: one noisy resistor a route, macro pin to core pin."""
-    ohms = report_ohms(report, [net for _, net in pins.values()])
     ports = " ".join(f"{pin} {core}" for pin, (core, _) in pins.items())
     lines = [
         f"* Generated by python3 -m blunc.routes from {source} (written by layout/blunc_core.py);",
-        "* do not edit. Route resistances of the drawn core (Rsh * length / width, vias included,",
+        "* do not edit. Route resistances of the drawn core (Rsh * length / width and R_cut / cuts,",
         "* kit tech LEF figures), as noisy resistors between each macro pin and its core pin.",
         f".subckt blunc_routes {ports}",
     ]
-    for pin, (core, net) in pins.items():
-        parts = ohms[net]
-        lines.append(f"R{pin} {pin} {core} {max(parts['total'], 1e-3):.4g}"
-                     f"  $ series {parts['series']:.3g}, straps {parts['straps']:.3g}, vias {parts['vias']:.3g}")
+    for pin, (core, nets) in pins.items():
+        parts = []
+        for net in nets:
+            ohms = net_ohms(report, net, routes)
+            device, worst = max(ohms.items(), key=lambda item: item[1])
+            parts.append((net, device, worst))
+        total = sum(w for _, _, w in parts)
+        note = "; ".join(f"{net} to {device} {w:.3g}" for net, device, w in parts)
+        lines.append(f"R{pin} {pin} {core} {max(total, 1e-3):.4g}  $ {note}")
     lines.append(".ends blunc_routes")
     return "\n".join(lines) + "\n"
 
@@ -119,8 +164,7 @@ def main(argv=None) -> int:
     parser.add_argument("-o", "--out", help="SPICE file to write (default: print)")
     args = parser.parse_args(argv)
     try:
-        report = json.loads(Path(args.report).read_text())
-        text = spice(report, args.report)
+        text = spice(json.loads(Path(args.report).read_text()), args.report)
     except (OSError, ValueError, KeyError) as error:
         print(f"blunc.routes: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@
 Each failure met while building blunc, with its cause and its fix. Figures are from the
 schematic at tt (`signoff sim signoff/blunc.toml BENCH --corner tt`) unless a corner is named.
 
-## First cut (issue 2)
+## First cut
 
 1. **Input resonance far above the band.** With L0 = 1.8 nH (the plan's value for 0.6 pF at x),
    S11 was -6.6 dB at 3.1 GHz and best near 6 GHz. Cause: C at x was 0.38 pF, not 0.6 pF; the
@@ -59,8 +59,7 @@ schematic at tt (`signoff sim signoff/blunc.toml BENCH --corner tt`) unless a co
 17. **The cascode M3c is short of headroom at the slow corners: -0.7 mV beyond Vdsat at
     ss_hot, 45 mV at ss_cold** (power bench, row `headroom`). Cause: the balance condition
     k*gm3*R3 = R1/Rs with gm3/I3 about 10.5 fixes I3*R3 near 0.53 V, and at 1.08 V that leaves
-    about 0.55 V for M3 and M3c together. Not fixed in the first cut (pending): a wider
-    cascode (lower Vdsat), a higher gm3/I3, or a lower R1/Rs are the ways.
+    about 0.55 V for M3 and M3c together. Fixed with margin (below, items 20 to 25).
 18. **headroom_min_mv read 67 mV where the cascode had -0.7 mV.** Cause: ngspice's
     `compose v values a b c` read '... 67.97 -0.69 ...' as a subtraction. Fix: the bench
     fills the vector element by element before vecmin.
@@ -70,3 +69,80 @@ schematic at tt (`signoff sim signoff/blunc.toml BENCH --corner tt`) unless a co
     recovers from at the first Newton step. Fix: that warning passes when the gmin or source
     stepping that follows completes (blunc/oplog.py; a test for each case); any other
     singular matrix still fails.
+
+## Margin, corners and mismatch
+
+Figures are from the schematic, `signoff sim signoff/blunc.toml BENCH --corner CORNER`, one
+bench at one corner, unless a line says otherwise.
+
+20. **A pmos bleed into d3 beside R3 cost more than it gave.** With only 0.35 to 0.45 V across
+    it, its noise term was 0.06 to 0.16, and its capacitance and output conductance cut h3 at tt
+    by 13 to 25 %. Fix: the bleed feeds s3, M3's drain under the cascode, where it has 0.7 V.
+21. **A fixed bleed of 2.5 mA into s3 raised C at x by 17 to 25 fF and NF at tt by 0.3 dB.**
+    Cause: the cascode, carrying less current, lets M3's drain swing more (Miller). k fell to
+    0.83 at ff_cold. Fix: the bleed follows the supply through a replica of the load (XBC,
+    XBK, XBRX): 0.7 mA at tt, 1.3 to 2.7 mA at 1.08 V, none at 1.32 V.
+22. **A plain pmos bleed was noisy** (short-channel pmos, about 1.7 times M3's noise per mS;
+    0.09 to 0.1 at 2.5 mA). Fix: 77 ohm of source degeneration (XBRS), a quarter less.
+23. **Rejected bleeds.** A series resistor into s3 with the bleed's capacitance to ground stole
+    8 to 15 % of M3's signal; a resistor from vdd_cs put the most bleed at ff_cold, where k
+    fell to 0.83; a longer-L copy of M3 for the bleed's replica broke corner tracking
+    (reverse short-channel effect); a pull-down on g3 against M3's DIBL loaded vb_cs until the
+    bias loop lost M3's current (6 to 18 % low).
+24. **M3's current ratio reached +10.4 % at ff_hot** with one bias version: the bleed lifts s3
+    65 mV above the replica's drain (DIBL, +5.6 %) and the bleed's own replica current adds.
+    Fix: the bleed's reference diode at 1/96 of it; +5.4 % at ff_hot now.
+25. **M3 had 94 mV beyond Vdsat at ff_cold** once it carried 6.6 mA in 144 fingers. Cause: q,
+    M3's drain voltage, was 25 uA times a resistor, blind to the supply, and raising it took
+    the cascode below 100 mV at ff_hot. Fix: q rises with the supply through RQV (94 kOhm from
+    vdd_bias): 136 mV at ff_cold, cascode 107 mV at ff_hot.
+26. **Sds21 and NF margins short at ss_hot and ff_hot: NF 4.33 and 4.68 dB, Sds21 6.25 and
+    5.24 dB.** Causes, from the noise bench's terms and .ac probes of the drains: v(d1) reached
+    only 0.8 of R1/Rs times v(x) ((1+A)*gm1*Rs = 0.8 with 12 M1 fingers), and v(d3) about 0.8
+    of what cancels M1's noise (h3 = Z1*(1 + j*B*Rs)/Rs), so R1's and the output stage's terms
+    were 1.6 times their budget; d1 and d3 rolled off 2 to 3 dB by 7 GHz; C at x (0.49 pF,
+    0.6 pF of it M3's input through Cb3) made B*Rs about 0.55 at the band edges. Fixes: M1 at
+    15 fingers, L1 8 nH, L3 2.1 nH, 100 um followers, M3 at 144 fingers with R3 86 ohm, L0
+    2.7 nH: NF 3.74 / 3.77 dB and Sds21 8.3 / 7.9 dB at ss_hot / ff_hot.
+27. **The outputs stay 37 to 45 degrees and 2 to 2.6 dB out of balance (rows phase_balance,
+    gain_balance: at most 10 degrees and 1 dB).** Cause: the boost's gain A lags 20 to 56
+    degrees across the band, a delay of about 20 ps set by M1's gate capacitance seen through
+    the boost ((Cgs1/gm1)/(gm2*Rs), and Cgd1 multiplied by v(d1)/v(g1)), not by R2*C_d2.
+    Balance needs h3 = (1+A)*gm1*Z1 and cancellation needs h3 = Z1*(1 + j*B*Rs)/Rs, so the two
+    part by the phase of (1+A)*gm1*Rs wherever the boost lags. Attempts, each an .ac and noise
+    run at tt and ss_hot: (1) M2 at half its width: A lagged 24 degrees at 3.1 GHz against 26;
+    (2) A near 1 with R2 = 100 ohm and M1 at 24 fingers: A still lagged 24 degrees at 3.1 GHz
+    (M1's gate load grows as A falls), phase imbalance 16 to 22 degrees, S11 -9.1 dB; (3) a
+    cascode on M1 to take Cgd1 off the boost: d1 lagged 84 degrees at 7 GHz (the cascode node's
+    pole at 0.6 mA); (4) twice the boost's current (2.4 mA, R2 150 ohm, 1.4 mW more, over the
+    power limit with the bias): phase imbalance 27 degrees; (5) extra capacitance on d3 to
+    equalise the drains' normalised responses: 17 degrees, but NF 4.6 dB at ss_hot (M1's
+    noise no longer cancels at 7 GHz). Not met; the rows stay pending as unmet, with the
+    schematic's worst figures.
+28. **The extraction-growth run missed NF at ff_hot (4.59 dB) with 180 M3 fingers.** Cause:
+    20 % more gate capacitance on M3 added about 0.1 pF at x. Fix: M3 at 144 fingers and
+    L0 2.7 nH; the growth run then holds every binding row (design_review.rst, F1).
+29. **Mirrors spread every stage by 2.5 %.** Cause: 1u/2u nmos units. Fix: 4u/8u units, 0.7 %.
+30. **Every stage read 12.5 % high when the reference diode used 16 um fingers.** Cause: at
+    L = 8 um, Vth moves 35 mV between 4 um and 16 um fingers. Fix: every unit is one 4 um finger.
+31. **L = 4 um units read +2 % at ff_hot** (the reference cascode in triode at a unit Vgs of
+    0.24 V, and low output resistance). Fix: L = 8 um units at iref/12.
+32. **ngspice stopped with 'Parameter W is out of bounds'.** Cause: the cascode replica's width
+    expression had the wrong units. Fix: corrected; widths are rounded to the 10 nm grid,
+    which the layout script also needs.
+33. **The cg ratio read -2.4 % in the macro against -0.4 % on device copies.** Cause: x sits
+    2.3 mV above ground (L0's series resistance). Fix: R1S puts the replica's source there.
+34. **The cg ratio read -1.9 % after L1 went to 8 nH.** Cause: the replicas' tap drop (0.125 V)
+    no longer matched the stage's 0.165 V. Fix: vt = 0.165 V.
+35. **Four replica fingers a stage at L = 0.13 um cost about 1 mA and failed mm_power.** Cause:
+    each sink finger carried 125 uA. Fix: sinks of 40 fingers at L = 0.26 um (same W/L, four
+    times the area), so four replica fingers take 240 uA; followers at 2.4 mA. mm_power
+    16.2 to 17.7 mW over 30 samples at tt.
+36. **The startup post read cg +24 %.** Cause: its own default ratios (cg 10) after M1 went to
+    12.5 x iref. Fix: the ratios are given on the bench's post line, as for power, with no
+    default.
+37. **Replica fingers under 4 % spread are not reachable at L = 0.13 um within the power
+    limit.** The stage devices themselves draw one length offset a device in the schematic
+    (about 2 % of current for M1, M2 and M3), and the replicas add about 4 % for four fingers:
+    mm_i_cg 0.046, mm_i_boost 0.048, mm_i_cs 0.038, mm_i_sf 0.029 (30 samples at tt). Each
+    drawn finger extracts as its own device, which averages the stage devices' share.
