@@ -21,6 +21,7 @@ test: deps
 # but blocks/blunc_routes.spice, which signoff compares with the one just built).
 signoff: deps layout build/lvs/blunc_core.spice build/layout/blunc_routes.spice
 	signoff run $(CONFIG)
+	signoff run signoff/blunc_core.toml
 
 # One bench at one corner, while designing: make sim BENCH=noise CORNER=tt
 sim: deps layout build/lvs/blunc_core.spice

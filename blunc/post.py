@@ -2,74 +2,9 @@
 
     python3 -m blunc.post BENCH [--dir DIR] [--log FILE] [--strict-op] [bench options]
 
-run from the project's root. DIR is $SIGNOFF_DIR unless --dir is given. First
-DIR/run.log (ngspice's output, or --log FILE) is read with blunc.oplog: a run
-whose operating point did not converge on its own, or that reported an error,
-fails. Then the bench's raw files in DIR are read, and the figures are printed
-one a line as 'name = value'. Anything missing or wrong (no log, a failed
-operating point, a raw file cut short, a vector, port or frequency point
-missing, a value that is not finite) prints a message on stderr, no figure,
-and exits 1 (2 for a bad command line).
-
-The contract with the decks (names lower-case; each deck writes its raw files
-with ngspice's `write FILE ...`, binary or ASCII):
-
-sp: sp.raw, one plot of a 3-port .sp (ports: 1 the input, 2 outp, 3 outn, z0
-    50 each), vectors frequency and s_1_1 ... s_3_3, from 0.1 to 20 GHz with
-    3.1, 5, 7 and 10.6 GHz among its points (lin 200 0.1g 20g does it).
-    s11_max_db           max 20 log10|S11|, 3.1 to 7 GHz
-    s11_max_db_10g6      max 20 log10|S11|, 3.1 to 10.6 GHz
-    s11_3g1_db, s11_7g_db   20 log10|S11| at the band edges (design review R1)
-    sds21_min_db         min 20 log10|Sds21|, 3.1 to 7 GHz
-    sds21_5g_db          20 log10|Sds21| at 5 GHz
-    mu_min               min mu of the mixed-mode two-port, 0.1 to 20 GHz
-    gain_imbalance_db    20 log10(|S21|/|S31|) at 5 GHz
-    phase_imbalance_deg  phase(S21) - phase(S31) - 180, in (-180, 180], at 5 GHz
-
-noise: noise.raw, holding ngspice's noise1 plot (frequency, inoise_spectrum,
-    onoise_spectrum; other plots, such as noise2, may follow) of
-    `noise v(outp,outn) Vsrc lin N 3.1g 7g` with 5 GHz among its points, the
-    source's 50 ohm resistor and the loads noiseless (noisy=0).
-    nf_max_db            max NF, 3.1 to 7 GHz
-    nf_5g_db, nf_3g1_db, nf_7g_db   NF at 5, 3.1 and 7 GHz
-    --terms: the plot also holds every device's density (`noise ... 1`, `write
-    noise.raw all`); then each device group's term of the noise factor too,
-    f_<group>_<3g1|5g|7g> (blunc.review; design review R2 and R3)
-
-p1db: p1db_sp.raw, a 3-port .sp as for sp holding f0; p1db_tran.raw, a
-    transient with time, v(outp), v(outn), driven by a tone at f0 of available
-    power P_av (open-circuit amplitude sqrt(8*50*P_av) behind 50 ohm), outputs
-    into the two 50 ohm ports, running whole periods past the settling time
-    with a maximum step of at most 1/(100*f0).
-    --f0 HZ (5e9), --pav-dbm DBM (-24), --settle S (4e-9)
-    gain_tran_db         output power at f0 into 100 ohm over P_av, from a DFT
-    sds21_5g_db          20 log10|Sds21| at f0
-    gain_error_db        |gain_tran_db - sds21_5g_db|
-
-power: power.raw, a transient with time, v(vdd), i(vcg), i(vbst), i(vcs),
-    i(vsf), i(vbias), i(vref): a 0 V source in series with each supply pin and
-    one with the reference current, each written 'Vxx vdd pin 0' so that
-    current from vdd into the macro reads positive. Each is averaged over time
-    from --settle S (default: half the run) to the end; a negative average
-    fails (a source turned round).
-    --settle S, --ratios "cg=R,boost=R,cs=R,sf=R,bias=R" (any of them)
-    power_mw             time average of v(vdd) * (sum of the six currents), mW
-    i_cg_ua, i_boost_ua, i_cs_ua, i_sf_ua, i_bias_ua, i_ref_ua   average currents, uA
-    <stage>_ratio_err_pct   100 * (i_stage / (R * i_ref) - 1), for each stage in --ratios
-
-log: no raw file and no figure: only the log check, for a deck that prints its
-    own figures (review_input); a failed operating point voids its run.
-
-kick: kick_50.raw, kick_open.raw, kick_short.raw (input at 50 ohm, open,
-    shorted), transients with time, v(x) (the macro's rfin), v(y) (M1's gate
-    line, xdut.y), v(outp), v(outn), a current
-    kick at --kick-time S (1e-9) and running at least 4 ns past it. For each
-    signal s in v(x), v(y), v(outp) - v(outn), (v(outp) + v(outn))/2: its final
-    value is its time average over the last 0.5 ns, its deviation d = s - final,
-    and its ring ratio = max|d| over the last 2 ns / max|d| over the 2 ns after
-    the kick (a response under 1 nV counts as 1 nV).
-    ring_ratio_50, ring_ratio_open, ring_ratio_short   worst over the signals
-    ring_ratio_max       worst over the three cases
+DIR is $SIGNOFF_DIR unless given. The log check (blunc.oplog) comes first; then each bench's
+figures are printed as 'name = value'. Anything missing or wrong prints a reason on stderr, no
+figure, and exits 1 (2 for a bad command line). Each bench function says what its deck writes.
 """
 
 from __future__ import annotations
@@ -82,10 +17,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import band, dft, noise, oplog, raw, review, rf, startup
+from . import band, dft, noise, oplog, ratios, raw, review, rf, startup
 
 GHZ = 1e9
-_trapezoid = getattr(np, "trapezoid", None) or np.trapz  # numpy 2 renamed it
 FLOOR_V = 1e-9  # a kick response under this is no response: the ring ratio's floor
 
 
@@ -101,6 +35,9 @@ def _sp3(path: Path):
 
 
 def bench_sp(folder: Path, args) -> list[tuple[str, float]]:
+    """sp.raw: a 3-port .sp (1 the input, 2 outp, 3 outn, 50 ohm each), 0.1 to 20 GHz with
+    3.1, 5, 7 and 10.6 GHz among its points. S11 and Sds21 worst in band, at 5 GHz and (S11) at
+    the band edges, mu's least over 0.1 to 20 GHz, the outputs' imbalance at 5 GHz and worst."""
     f, s, m = _sp3(folder / "sp.raw")
     s11_db, sds21_db = rf.db(m.sss11), rf.db(m.sds21)
     return [
@@ -119,6 +56,9 @@ def bench_sp(folder: Path, args) -> list[tuple[str, float]]:
 
 
 def bench_noise(folder: Path, args) -> list[tuple[str, float]]:
+    """noise.raw: ngspice's noise1 plot of v(outp,outn) against the source, 3.1 to 7 GHz, the
+    source resistor and the loads noiseless. NF worst in band and at 3.1, 5 and 7 GHz; with
+    --terms (a plot with every device's density) each device group's share (blunc.review)."""
     # duplicates="number": a plot with per-device densities names the PSP flicker term twice
     plots = raw.read(folder / "noise.raw", duplicates="number")
     plot = raw.find(plots, "frequency", "inoise_spectrum", "onoise_spectrum")
@@ -135,6 +75,8 @@ def bench_noise(folder: Path, args) -> list[tuple[str, float]]:
 
 
 def bench_p1db(folder: Path, args) -> list[tuple[str, float]]:
+    """p1db_sp.raw as for sp at f0; p1db_tran.raw: v(outp), v(outn) with a tone of available
+    power P_av, whole periods past --settle. Gain from a DFT against Sds21 at f0."""
     f, s, m = _sp3(folder / "p1db_sp.raw")
     sds21_db = float(band.at(f, rf.db(m.sds21), args.f0))
     tran = raw.read_plot(folder / "p1db_tran.raw", "time", "v(outp)", "v(outn)")
@@ -151,19 +93,9 @@ def bench_p1db(folder: Path, args) -> list[tuple[str, float]]:
 SUPPLIES = {"cg": "vcg", "boost": "vbst", "cs": "vcs", "sf": "vsf", "bias": "vbias", "ref": "vref"}
 
 
-def _window(t: np.ndarray, start: float, end: float | None = None):
-    """The time points from start to end, with the signal interpolated at both edges."""
-    end = t[-1] if end is None else end
-    inside = (t > start) & (t < end)
-    return np.concatenate(([start], t[inside], [end]))
-
-
 def _average(t: np.ndarray, y: np.ndarray, start: float, end: float | None = None) -> float:
-    """Time average of y from start to end (trapezoids on ngspice's own time points)."""
-    grid = _window(t, start, end)
-    if grid[-1] <= grid[0]:
-        raise PostError(f"empty averaging window {start:g} s to {grid[-1]:g} s")
-    return float(_trapezoid(np.interp(grid, t, y), grid) / (grid[-1] - grid[0]))
+    """Time average of y from start to end (the run's end by default), as startup.average."""
+    return startup.average(t, y, start, t[-1] if end is None else end)
 
 
 def _transient(plot: raw.Plot) -> np.ndarray:
@@ -181,18 +113,10 @@ def _finite(plot: raw.Plot, name: str) -> np.ndarray:
 
 
 def _ratios(text: str | None) -> dict[str, float]:
-    ratios: dict[str, float] = {}
-    for part in filter(None, (text or "").replace(" ", "").split(",")):
-        name, equals, value = part.partition("=")
-        if not equals or name not in SUPPLIES or name == "ref" or name in ratios:
-            raise PostError(f"--ratios: '{part}' is not STAGE=RATIO with STAGE one of cg, boost, cs, sf, bias, once each")
-        try:
-            ratios[name] = float(value)
-        except ValueError:
-            raise PostError(f"--ratios: '{value}' is not a number") from None
-        if not (math.isfinite(ratios[name]) and ratios[name] > 0):
-            raise PostError(f"--ratios: the ratio of {name} must be positive")
-    return ratios
+    try:
+        return ratios.parse(text, [stage for stage in SUPPLIES if stage != "ref"])
+    except ValueError as error:
+        raise PostError(str(error)) from None
 
 
 def _ratios_arg(text: str) -> dict[str, float]:
@@ -203,7 +127,10 @@ def _ratios_arg(text: str) -> dict[str, float]:
 
 
 def bench_power(folder: Path, args) -> list[tuple[str, float]]:
-    ratios = args.ratios if isinstance(args.ratios, dict) else _ratios(args.ratios)
+    """power.raw: a transient with v(vdd) and the currents of the 0 V sources in series with
+    each supply pin and the reference ('Vxx vdd pin 0'), averaged from --settle (half the run)
+    to its end. Power, each current, and each stage's departure from its ratio of iref."""
+    stage_ratios = args.ratios if isinstance(args.ratios, dict) else _ratios(args.ratios)
     names = ["v(vdd)"] + [f"i({source})" for source in SUPPLIES.values()]
     plot = raw.read_plot(folder / "power.raw", "time", *names)
     t = _transient(plot)
@@ -218,10 +145,10 @@ def bench_power(folder: Path, args) -> list[tuple[str, float]]:
                             f"write the source as 'V{SUPPLIES[stage][1:]} vdd PIN 0'")
     power = _average(t, _finite(plot, "v(vdd)") * sum(currents.values()), start)
     figures = [("power_mw", power * 1e3)] + [(f"i_{stage}_ua", mean[stage] * 1e6) for stage in SUPPLIES]
-    if ratios and mean["ref"] <= 0:
+    if stage_ratios and mean["ref"] <= 0:
         raise PostError("i(vref) is zero: no ratio to the reference current")
     figures += [(f"{stage}_ratio_err_pct", 100.0 * (mean[stage] / (ratio * mean["ref"]) - 1.0))
-                for stage, ratio in ratios.items()]
+                for stage, ratio in stage_ratios.items()]
     return figures
 
 
@@ -246,6 +173,10 @@ def ring_ratio(t: np.ndarray, s: np.ndarray, t_kick: float) -> float:
 
 
 def bench_kick(folder: Path, args) -> list[tuple[str, float]]:
+    """kick_50.raw, kick_open.raw, kick_short.raw: transients with v(x), v(y), v(outp), v(outn)
+    after a kick at --kick-time. For x, y, the outputs' difference and their mean, the largest
+    deviation from the final value (the last 0.5 ns) in the last 2 ns over that in the 2 ns after
+    the kick; the worst of each case and of all."""
     worst = {}
     for case in KICK_CASES:
         plot = raw.read_plot(folder / f"kick_{case}.raw", "time", "v(x)", "v(y)", "v(outp)", "v(outn)")

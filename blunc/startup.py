@@ -23,12 +23,11 @@ outside the run or overlapping the step, a line that does not move with the refe
 from __future__ import annotations
 
 import argparse
-import math
 from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import ratios, raw
 
 # figure name: the 0 V source whose current it is
 STAGES = {"cg": "vcg", "boost": "vbst", "cs": "vcs", "sf": "vsf"}
@@ -42,27 +41,15 @@ class StartupError(ValueError):
     """A startup run whose raw file does not give its figures."""
 
 
-def ratios(text: str) -> dict[str, float]:
-    """'cg=10,boost=24,...' as {stage: ratio}; every stage once, each positive."""
-    found: dict[str, float] = {}
-    for part in filter(None, text.replace(" ", "").split(",")):
-        name, equals, value = part.partition("=")
-        if not equals or name not in STAGES or name in found:
-            raise argparse.ArgumentTypeError(f"--ratios: '{part}' is not STAGE=RATIO with STAGE one of "
-                                             f"{', '.join(STAGES)}, once each")
-        try:
-            found[name] = float(value)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"--ratios: '{value}' is not a number") from None
-        if not (math.isfinite(found[name]) and found[name] > 0):
-            raise argparse.ArgumentTypeError(f"--ratios: the ratio of {name} must be positive")
-    if set(found) != set(STAGES):
-        raise argparse.ArgumentTypeError(f"--ratios: give all of {', '.join(STAGES)}")
-    return found
+def _ratios_arg(text: str) -> dict[str, float]:
+    try:
+        return ratios.parse(text, list(STAGES), every=True)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def add_arguments(parser: argparse.ArgumentParser) -> None:
-    parser.add_argument("--ratios", type=ratios, default=None,
+    parser.add_argument("--ratios", type=_ratios_arg, default=None,
                         help="stage currents over i_ref, every stage: cg=R,boost=R,cs=R,sf=R")
     parser.add_argument("--ramp-start", type=float, default=0.0, help="start of the supply ramp, s (0)")
     parser.add_argument("--settle-at", type=float, default=20e-6,
