@@ -9,10 +9,12 @@ layer, cuts), the net's ports at the core's edge, and each device's pins. Here
     R_edge = Rsh(layer) * length / width      or      R_cut(via) / cuts
 
 with the kit's tech LEF figures (sg13g2_tech.lef, one value at every temperature), and
-R(port -> device) is the resistance between the ports tied together and the device's pins tied
-together: the network's Laplacian, solved with a unit current from the port into the pins.
-A macro pin's resistor (blunc_routes, outside the extracted core) takes the largest R over
-the devices of its net, so every device sees at least its own route.
+R(port -> devices) is the resistance between the ports tied together and the devices' pins
+tied together: the network's Laplacian, solved with a unit current from the port into the
+pins. A macro pin's resistor (blunc_routes, outside the extracted core) is that R to all the
+devices its net feeds: the part of the route that their currents share. What one branch adds
+beyond it is left out; on rfin that is M1's own branch, whose noise enters as M1's channel
+noise does and cancels with it.
 """
 
 from __future__ import annotations
@@ -35,8 +37,7 @@ CUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
 # names are the layout's (block_device), a piece's [k/n] dropped, shell patterns allowed
 ROUTES = {
     "rfin": ("port", ["Xcg_XM1", "Xcs_XCb3", "Xboost_XCb2"]),
-    "g3": ("Xcs_XCb3", ["Xcs_XM3"]),
-    "gnd": ("port", ["Xboost_XM2", "Xsf_XMS?"]),
+    "gnd": ("port", ["Xboost_XM2", "Xsf_XMS?"]),  # M3 returns on gnd_cs
     "gnd_cs": ("port", ["Xcs_XM3"]),
     "n1": ("port", ["Xcg_XR1"]),
     "n3": ("port", ["Xcs_XR3"]),
@@ -46,7 +47,7 @@ ROUTES = {
 }
 # macro net: (core pin, [nets of the report whose worst R it carries])
 PINS = {
-    "rfin": ("rfin_c", ["rfin", "g3"]),  # M3's gate route added in series: a bound, not split out
+    "rfin": ("rfin_c", ["rfin"]),
     "gnd": ("gnd_c", ["gnd"]),
     "gnd_cs": ("gnd_cs_c", ["gnd_cs"]),
     "n1": ("n1_c", ["n1"]),
@@ -83,12 +84,14 @@ def _pins(network: dict, pattern: str) -> list[str]:
             if fnmatch.fnmatchcase(re.sub(r"\[\d+/\d+\]$", "", device), pattern) for pin in pins]
 
 
-def resistance(network: dict, device: str, name: str = "net", source: str = "port") -> float:
-    """R between the network's ports (or the source device's pins), tied, and the device's pins, tied."""
+def resistance(network: dict, devices, name: str = "net", source: str = "port") -> float:
+    """R between the network's ports (or the source device's pins), tied, and the pins of the
+    devices (a pattern or a list of them), tied."""
+    devices = [devices] if isinstance(devices, str) else list(devices)
     ports = network.get("ports") or [] if source == "port" else _pins(network, source)
-    pins = _pins(network, device)
-    if not ports or not pins:
-        raise RouteError(f"{name}: no pin of {source}, or none of {device}")
+    pins = [pin for device in devices for pin in _pins(network, device)]
+    if not ports or not pins or any(not _pins(network, device) for device in devices):
+        raise RouteError(f"{name}: no pin of {source}, or none of one of {', '.join(devices)}")
     index: dict[str, int] = {}
     for node in list(ports) + list(pins):
         index.setdefault(node, len(index))
@@ -121,19 +124,19 @@ def resistance(network: dict, device: str, name: str = "net", source: str = "por
     except np.linalg.LinAlgError as error:
         raise RouteError(f"{name}: the network does not solve ({error})") from None
     if not np.allclose(reduced @ v, current, atol=1e-9):
-        raise RouteError(f"{name}: the ports do not reach the pins of {device}")
+        raise RouteError(f"{name}: the ports do not reach the pins of {', '.join(devices)}")
     return float(v[0])
 
 
-def net_ohms(report: dict, net: str, routes: dict = ROUTES) -> dict[str, float]:
-    """R from where the net's current enters to each device it feeds."""
+def net_ohm(report: dict, net: str, routes: dict = ROUTES) -> float:
+    """R from where the net's current enters to all the devices it feeds, tied."""
     found = (report.get("nets") or {}).get(net)
     if not found or "network" not in found:
         raise RouteError(f"the report has no network for the net {net}")
     if net not in routes:
         raise RouteError(f"no devices are named for the net {net}")
     source, devices = routes[net]
-    return {device: resistance(found["network"], device, net, source) for device in devices}
+    return resistance(found["network"], devices, net, source)
 
 
 def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES) -> str:
@@ -146,13 +149,9 @@ def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES) -
         f".subckt blunc_routes {ports}",
     ]
     for pin, (core, nets) in pins.items():
-        parts = []
-        for net in nets:
-            ohms = net_ohms(report, net, routes)
-            device, worst = max(ohms.items(), key=lambda item: item[1])
-            parts.append((net, device, worst))
-        total = sum(w for _, _, w in parts)
-        note = "; ".join(f"{net} to {device} {w:.3g}" for net, device, w in parts)
+        parts = [(net, net_ohm(report, net, routes)) for net in nets]
+        total = sum(ohm for _, ohm in parts)
+        note = "; ".join(f"{net} to {', '.join(routes[net][1])}" for net, _ in parts)
         lines.append(f"R{pin} {pin} {core} {max(total, 1e-3):.4g}  $ {note}")
     lines.append(".ends blunc_routes")
     return "\n".join(lines) + "\n"
