@@ -6,7 +6,9 @@
 Rows come from layout/floorplan.py. Channel c lies under row c (one more above the last row);
 each pin drops, or rises, on a Metal2 strap (Metal4 from a MIM) to its net's Metal3 track in
 the channel; a net in several channels, or with a north or south port, joins them on Metal4
-trunks. MIMs may lie over the rows (overlays). CELL.routes.json, beside the GDS, gives every
+trunks. MIMs may lie over the rows (overlays); a local net (an RF gate behind its coupling MIM)
+has no track: each of its pins climbs on a via stack into the bottom plate of its MIM, which lies
+over it. CELL.routes.json, beside the GDS, gives every
 route's layer, box, length and width, each net's vias, and for the nets that the noise figure
 feels a resistor network from the port to the devices with its power-equivalent resistance.
 """
@@ -215,6 +217,8 @@ def mos(ly, name, model, nodes, params, width, way, opts, gate):
     wf = active.top
     stripes = [b for b in boxes(part.cell, "Metal1") if b.bottom >= 0]
     gates = boxes(part.cell, "GatPoly")
+    if opts.get("tie"):
+        return tied(ly, part, active, stripes, gates)
     d, g, s = nodes[:3]
     rf = bool(gate) and ng >= gate.get("min_ng", 1)
     bar = nm(gate["bar"] * 1e-6) if rf else 260       # gate Metal1 bar height
@@ -222,29 +226,69 @@ def mos(ly, name, model, nodes, params, width, way, opts, gate):
     pitch = min((b.center().x - a.center().x for a, b in zip(stripes, stripes[1:])), default=10000)
     # an RF device whose source and drain leave on opposite sides has each stripe's strap and
     # Via1 on the half toward its side, so that source and drain straps never run side by side
-    half = rf and gate.get("stagger") and way(s) != way(d) and not opts.get("full")
+    # ':full': the source's Via1 on whole stripes, the drain's on the quarter toward its side
+    half = rf and gate.get("stagger") and way(s) != way(d)
+    comb = []   # ':comb': the drain stripes joined on a Metal1 bus beyond their ends, strapped at its two ends
     for k, stripe in enumerate(stripes):
         net, cx = (s if k % 2 == 0 else d), stripe.center().x
-        lo, hi = (0, wf) if not half else (0, snap(wf / 2)) if way(net) < 0 else (snap(wf / 2), wf)
+        if opts.get("comb") and net == d:
+            comb.append(stripe)
+            continue
+        q = snap(wf / 4) if opts.get("full") else snap(wf / 2)   # the part of a stripe a half strap takes
+        if opts.get("full"):   # the drain on the quarter toward its side, whichever way the source leaves
+            lo, hi = (0, wf) if net == s else (0, q) if way(net) < 0 else (wf - q, wf)
+        else:
+            lo, hi = (0, wf) if not half else (0, q) if way(net) < 0 else (wf - q, wf)
         part.add("Metal1", pya.Box(cx - 105, lo, cx + 105, hi))
         n = part.cut("Via1", pya.Box(cx - 95, lo, cx + 95, hi))
         part.strap(net, cx, lo, hi, max(STRAP, min(width(net, "strap"), pitch - 250)), vias={"Via1": n}, pin="sd", way=way(net))
     first, last = part.straps[0], part.straps[-1]
     room = 250 if sw > 390 else 220   # M2.e: 0.24 um beside a strap wider than 0.39 um
-    feeds = [snap(first["x"] - first["width"] / 2 - room - sw / 2)]
+    both = [snap(first["x"] - first["width"] / 2 - room - sw / 2)]
     if rf and gate.get("feeds", 1) > 1:
-        feeds.append(snap(last["x"] + last["width"] / 2 + room + sw / 2))
+        both.append(snap(last["x"] + last["width"] / 2 + room + sw / 2))
+    if comb:
+        if way(d) > 0 or len(both) < 2:
+            raise SystemExit(f"{name}: a comb needs the drain leaving away from the gate bar, and two feeds")
+        hb = 800
+        for b in comb:
+            part.add("Metal1", pya.Box(b.left, -300 - hb // 2, b.right, 0))
+        part.add("Metal1", pya.Box(both[0] - sw // 2, -300 - hb, both[-1] + sw // 2, -300))
+        for xg in both:
+            n = part.cut("Via1", pya.Box(xg - sw // 2, -300 - hb, xg + sw // 2, -300))
+            part.strap(d, xg, -300 - hb, -300, sw, vias={"Via1": n}, pin="sd", way=way(d))
+    # ':feed=0' or ':feed=1': the left or the right feed alone (a piece reached from one side)
+    feeds = both if "feed" not in opts or len(both) < 2 else [both[round(opts["feed"][0])]]
     contacts = [b.center().x for b in gates]
     top = wf + 210 + bar
     part.add("GatPoly", pya.Box(min(gates[0].left, contacts[0] - 150), wf + 180, max(gates[-1].right, contacts[-1] + 150), wf + 500))
     for cx in contacts:
         part.add("Cont", pya.Box(cx - 80, wf + 260, cx + 80, wf + 420))
-    right = feeds[-1] + sw // 2 + 15 if len(feeds) > 1 else max(gates[-1].right, contacts[-1] + 130)
-    part.add("Metal1", pya.Box(feeds[0] - sw // 2 - 15, wf + 210, right, top))
+    left = feeds[0] - sw // 2 - 15 if feeds[0] == both[0] else min(gates[0].left, contacts[0] - 130)
+    right = feeds[-1] + sw // 2 + 15 if feeds[-1] == both[-1] and len(both) > 1 else max(gates[-1].right, contacts[-1] + 130)
+    part.add("Metal1", pya.Box(left, wf + 210, right, top))
     for xg in feeds:
         n = part.cut("Via1", pya.Box(xg - sw // 2, wf + 210, xg + sw // 2, top)) if rf else part.cut("Via1", pya.Box(xg - 95, wf + 245, xg + 95, wf + 435))
         part.strap(g, xg, wf + 190, max(top + 20, wf + 490), sw, vias={"Via1": n}, pin="gate", way=way(g))
-    part.box = pya.Box(min(feeds[0] - sw // 2, -310) - 200, -400, max(feeds[-1] + sw // 2 + 200, active.right + 510), top + 230)
+    part.box = pya.Box(min(both[0] - sw // 2, -310) - 200, -1300 if comb else -400, max(both[-1] + sw // 2 + 200, active.right + 510), top + 230)
+    part.active = active
+    part.height = wf
+    return part
+
+
+def tied(ly, part, active, stripes, gates):
+    """A dummy nmos (':tie') tied on Metal1 to a ptap1 on its left: its stripes, its gate bar and
+    the tie are one Metal1 plate, so it needs no strap (and no track)."""
+    wf = active.top
+    contacts = [b.center().x for b in gates]
+    part.add("GatPoly", pya.Box(min(gates[0].left, contacts[0] - 150), wf + 180, max(gates[-1].right, contacts[-1] + 150), wf + 500))
+    for cx in contacts:
+        part.add("Cont", pya.Box(cx - 80, wf + 260, cx + 80, wf + 420))
+    tap = ly.create_cell("ptap1", "SG13_dev", {"w": um(780), "l": um(wf)})
+    part.extra = [(tap, pya.Trans(-1280, 0))]
+    part.add("Metal1", pya.Box(-1140, 20, stripes[-1].right, wf - 20))
+    part.add("Metal1", pya.Box(stripes[0].left, 0, stripes[-1].right, wf + 470))
+    part.box = pya.Box(-1280 - 300, -400, active.right + 400, wf + 730)
     part.height = wf
     return part
 
@@ -297,7 +341,8 @@ def resistor(ly, name, model, nodes, params, width, way, opts):
             if x1 - x0 < 600:
                 x, sw = lane[k], STRAP
             else:               # a second row of Via1 on Metal1 added outside the head
-                sw = min(x1 - x0, 10000) // 10 * 10
+                # ':hw=3': the first node's head strap 3 um wide
+                sw = min(x1 - x0, 10000, nm(opts.get("hw", [10])[0] * 1e-6) if k == 0 else 10000) // 10 * 10
                 x = snap((x0 + x1) / 2)
                 pad = pya.Box(pad.left, pad.bottom - 410, pad.right, pad.top) if k == 0 else \
                     pya.Box(pad.left, pad.bottom, pad.right, pad.top + 410)
@@ -312,24 +357,46 @@ def resistor(ly, name, model, nodes, params, width, way, opts):
     return part
 
 
-def cmim(ly, name, nodes, params, width, way, opts):
+def resistor_turned(ly, name, model, nodes, params, way):
+    """A straight resistor turned a quarter (':rot'): the body lies along x, the first node's
+    head on the right, the second's on the left, each with a strap up or down."""
+    w = nm(params["w"])
+    if params.get("b", 0):
+        raise SystemExit(f"{name}: only straight resistors are turned")
+    part = Part(name, model, ly.create_cell(model, "SG13_dev", {"w": um(w), "l": um(nm(params["l"])), "b": "0"}))
+    part.trans = pya.Trans(pya.Trans.R90)
+    heads = sorted(boxes(part.cell, "Metal1"), key=lambda b: b.bottom)
+    sw = max(STRAP, min(w - 400, 1500) // 10 * 10)   # a wide resistor's strap may cover its body's end
+    for net, head in zip(nodes[:2], heads):
+        pad = head.transformed(part.trans)
+        cx = pad.center().x
+        n = part.cut("Via1", pya.Box(cx - 95, pad.bottom, cx + 95, pad.top))
+        x = cx if sw == STRAP else snap(cx - (sw - 300) / 2 if cx > 0 else cx + (sw - 300) / 2)
+        part.add("Metal2", pya.Box(x - sw // 2, pad.bottom, x + sw // 2, pad.top))
+        part.strap(net, x, pad.bottom, pad.top, sw, vias={"Via1": n}, pin="head", way=way(net))
+    part.box = part.cell.bbox().transformed(part.trans).enlarged(300, 200)
+    return part
+
+
+def cmim(ly, name, nodes, params, width, way, opts, local=()):
     """Top plate (the first node, as LVS reads it) through TopMetal1, TopVia1 and a Metal5 island
     below the cap; bottom plate straight down from its Metal5. opts t, b: the pins' places as
     fractions of the plate's width (several for a plate fed at several points)."""
     part = Part(name, "cmim", ly.create_cell("cmim", "SG13_dev", {"w": um(nm(params["w"])), "l": um(nm(params["l"]))}))
     plate = boxes(part.cell, "TopMetal1")[0]   # 40 nm over the MIM
-    wt, wb = width(nodes[0], "trunk"), width(nodes[1], "trunk")   # the pins' via arrays grow with them
+    wt, wb = width(nodes[0], "pin"), width(nodes[1], "pin")   # the pins' via arrays grow with them
     off = max(min(2000, plate.width() // 4), (wt + wb) // 4 + 500)
     def inside(f, w, m):   # a fraction of the plate's width, the pin kept m inside the plate
         return snap(min(max(plate.left + f * plate.width(), plate.left + m + w // 2), plate.right - m - w // 2))
-    tops = [] if opts.get("nt") else [inside(f, wt, 620) for f in opts.get("t", [])] or [snap(plate.center().x - off)]
-    bots = [inside(f, wb, -200) for f in opts.get("b", [])] or [snap(plate.center().x + off)]
+    tops = [] if opts.get("nt") or nodes[0] in local else [inside(f, wt, 620) for f in opts.get("t", [])] or [snap(plate.center().x - off)]
+    # a bottom plate on a local net is reached from below by via stacks, and has no pin
+    bots = [] if nodes[1] in local else [inside(f, wb, -200) for f in opts.get("b", [])] or [snap(plate.center().x + off)]
     pins = sorted([(x, wt) for x in tops] + [(x, wb) for x in bots])
     for (xa, wa), (xb, wb_) in zip(pins, pins[1:]):
         if xb - xa < (wa + wb_) // 2 + 1000:
             raise SystemExit(f"{name}: MIM pins at {xa} and {xb} nm are too close")
-    if tops:   # TopMetal1 under the plate over the pins' islands (full width)
-        part.add("TopMetal1", pya.Box(plate.left, -1900, plate.right, plate.bottom + 100))
+    for xt in tops:   # TopMetal1 from the plate down over the pin's island
+        part.add("TopMetal1", pya.Box(xt - wt // 2 - 800, -1900, xt + wt // 2 + 800, plate.bottom + 100))
     for xt in tops:
         island = pya.Box(xt - wt // 2 - 200, -1600, xt + wt // 2 + 200, -850)
         part.add("Metal5", island)
@@ -340,8 +407,11 @@ def cmim(ly, name, nodes, params, width, way, opts):
         hb = max(-100, -600 + wb)
         m = part.cut("Via4", pya.Box(xb - wb // 2, -600, xb + wb // 2, hb))
         part.strap(nodes[1], xb, -600, hb, wb, "Metal4", {"Via4": m}, pin="bottom")
-    part.box = part.cell.bbox().enlarged(500, 300) + pya.Box(0, -2200, 0, -2200)
+    part.box = part.cell.bbox().enlarged(500, 300)
+    if tops or bots:   # room under the plate for the pins' islands and straps
+        part.box += pya.Box(0, -2200, 0, -2200)
     part.plate = plate
+    part.m5 = boxes(part.cell, "Metal5")[0]
     return part
 
 
@@ -360,7 +430,7 @@ def parse_entry(entry):
     opts = {"mirror": False, "flip": False, "at": ref.strip() or None}
     for item in filter(None, (h.strip() for h in how.split(","))):
         key, eq, val = item.partition("=")
-        if not eq and key in ("nt", "full"):
+        if not eq and key in ("nt", "full", "rot", "top", "tie", "comb"):
             opts[key] = True
         elif not eq:
             opts["mirror"] |= "m" in key
@@ -395,10 +465,9 @@ def entries(spec, found, bodies):
                 out.append(("gap", "gap", [], {"gap": float(entry[1:])}, {"mirror": False, "flip": False, "at": None}))
                 continue
             if entry.startswith("~"):
-                words, opts = entry[1:].split(), {"mirror": False, "flip": False, "at": None}
-                if ":" in words[-1]:
-                    words[-1], _, how = words[-1].partition(":")
-                    opts = parse_entry("x:" + how)[1]
+                words = entry[1:].split()
+                last = re.fullmatch(r"([^@:]*)(.*)", words[-1])   # '@REF' and ':options' after the last value
+                words[-1], opts = last[1], parse_entry("x" + last[2])[1]
                 model = "sg13_lv_" + words[0]
                 out.append((f"dummy{len(taken) + sum(len(r['parts']) for r in rows) + len(out)}", model,
                             [bodies[model[-4:]]] * 4, parameters(words[1:], {}), opts))
@@ -461,8 +530,11 @@ def draw(cell):
         return nets.get(net, {}).get(key, default)
 
     def width(net, use):
+        if use == "pin":   # a MIM pin: its own width, else the trunk's
+            return round(1000 * opt(net, "pin", 0)) or width(net, "trunk")
         return round(1000 * opt(net, use, 0)) or {"strap": STRAP, "track": TRACK, "trunk": TRUNK}[use]
 
+    stacked = spec.get("local", {})   # net: the MIM whose bottom plate joins its pins by via stacks
     found, shorts = devices(cell, table)
     joined = {}   # an ideal R's two nets become one, named after a port where one is
     for a, b in shorts:
@@ -503,14 +575,19 @@ def draw(cell):
                 if model.startswith("sg13_lv"):
                     part = mos(ly, name, model, nodes, params, width, local, opts, gate)
                     wells[name] = nodes[3]
+                elif model in ("rppd", "rsil") and opts.get("rot"):
+                    part = resistor_turned(ly, name, model, nodes, params, local)
                 elif model in ("rppd", "rsil"):
                     part = resistor(ly, name, model, nodes, params, width, local, opts)
                 else:
-                    part = cmim(ly, name, nodes, params, width, local, opts)
+                    part = cmim(ly, name, nodes, params, width, local, opts, stacked)
                 part.device = None if name.startswith("dummy") else name
                 part.nodes = nodes
                 part.orient(opts["mirror"], opts["flip"])
             part.at, part.at_edge = opts["at"], None
+            part.shift = nm(opts["y"][0] * 1e-6) if "y" in opts else 0   # a MIM's ':y=-2': 2 um lower
+            part.pin_row = round(opts["ch"][0]) if "ch" in opts else None   # ':ch=2': pins to row 2's channel
+            part.top = bool(opts.get("top"))
             if part.at and part.at[0] in "<>":
                 part.at_edge, part.at = part.at[0], part.at[1:]
             built.append(part)
@@ -565,7 +642,8 @@ def draw(cell):
         last = {}
         for i, p in enumerate(built):
             last[key(p)] = i
-        kinds = ("pmos",) if row.get("ring") else ("nmos", "pmos")
+        # a ringed row has its ring; "ties": ["pmos"] leaves nmos to the ring of the row beside
+        kinds = ("pmos",) if row.get("ring") else tuple(row.get("ties", ("nmos", "pmos")))
         for i, p in enumerate(built):
             k = key(p)
             if p.kind == "pmos":   # another body ends the well before
@@ -591,6 +669,7 @@ def draw(cell):
         parts.append(out)
     R = len(parts)
     placed = {}
+    spans = {}   # a device's name: the box of all its pieces placed so far
 
     # x: left to right in each row, 1 um more where the well starts or ends; '@REF' centres a
     # part on REF where there is room; rows and overlays in the table's order
@@ -602,20 +681,24 @@ def draw(cell):
                 x += 1000 if None in (well, mine) else 3500   # NW.b1, NBL.c between wells of two nets
             want = x - p.box.left
             if p.at:
-                ref = placed.get(p.at)
+                name, sign, shift = re.fullmatch(r"(.+?)(?:([+-])([\d.]+))?", p.at).groups()   # '@REF+1.5': 1.5 um east
+                ref = spans.get(name) or (placed[name].abs_box() if name in placed else None)
                 if ref is None:
-                    raise SystemExit(f"{cell}: {p.name}@{p.at}: {p.at} is not placed before it")
-                at = snap(ref.dx + ref.box.center().x - p.box.center().x)
+                    raise SystemExit(f"{cell}: {p.name}@{p.at}: {name} is not placed before it")
+                ref = ref.moved((-1 if sign == "-" else 1) * nm(float(shift or 0) * 1e-6), 0)
+                at = snap(ref.center().x - p.box.center().x)
                 if p.at_edge == "<":
-                    at = ref.dx + ref.box.left - p.box.left
+                    at = ref.left - p.box.left
                 elif p.at_edge == ">":
-                    at = ref.dx + ref.box.right - p.box.right
+                    at = ref.right - p.box.right
                 want = at if free else max(want, at)
             p.dx, well = want, mine
             x = max(x, p.dx + p.box.right)
             placed[p.name] = p
             if p.device:
                 placed.setdefault(base_name(p.name), p)
+                if base_name(p.name) != p.name:
+                    spans[base_name(p.name)] = spans.get(base_name(p.name), pya.Box()) + p.abs_box()
         return x
 
     for what, item, row in order:
@@ -633,15 +716,19 @@ def draw(cell):
     def add_strap(c, p, s):
         channel[c].setdefault(s["net"], []).append(dict(s, x=s["x"] + p.dx, part=p))
 
+    stacks = []   # (row, part, strap) of a local net: a via stack up to its MIM's bottom plate
     for r, row in enumerate(parts):
         for p in row:
             for s in p.straps:
-                add_strap(r if s["dir"] < 0 else r + 1, p, s)
+                if s["net"] in stacked:
+                    stacks.append((r, p, s))
+                else:
+                    add_strap(r if s["dir"] < 0 else r + 1, p, s)
     for row, built in overlays:
         r = row.get("over", row.get("under"))
         for p in built:
             for s in p.straps:
-                add_strap(r if "over" in row else r + 1, p, s)
+                add_strap(index[p.pin_row][0] if p.pin_row is not None else r if "over" in row else r + 1, p, s)
 
     # a ringed row's ring: its two ends strap down to the substrate net's track below the row
     rings = {}
@@ -672,6 +759,14 @@ def draw(cell):
                         blocked.append((s["x"] - s["width"] // 2, s["x"] + s["width"] // 2, *lv, s["net"]))
         trunks = {}
 
+        def at_part(target):
+            """A place in x: a number (nm), or on a part: "XM1", "XM1+3.5" or "XM1-2" (um)."""
+            if not isinstance(target, str):
+                return target
+            ref, sign, shift = re.fullmatch(r"(.+?)(?:([+-])([\d.]+))?", target).groups()
+            box = spans.get(ref) or placed[ref].abs_box()
+            return box.center().x + (-1 if sign == "-" else 1) * nm(float(shift or 0) * 1e-6)
+
         def find_x(net, target, w, lo, hi):
             def clash(x, b_x0, b_x1, b_net):   # a shape of the same net may overlap, not come near
                 near = x - w // 2 < b_x1 + gap(w, b_x1 - b_x0) and x + w // 2 > b_x0 - gap(w, b_x1 - b_x0)
@@ -683,12 +778,14 @@ def draw(cell):
                     return x
             raise SystemExit(f"{cell}: no room for the trunk of {net}")
 
-        for row, built in overlays:   # no trunk under the bottom plates named in "clear"
+        for row, built in overlays:   # no trunk under the bottom plates named in "clear", at the levels they cover
             for p in built:
                 if p.device and any(fnmatch.fnmatchcase(base_name(p.name), pat) for pat in spec.get("clear", [])):
-                    r = row.get("over", row.get("under"))
-                    lv = (2 * r + 1, top_level + 1) if "over" in row else (0, 2 * r + 1)
-                    blocked.append((p.dx + p.box.left + 500, p.dx + p.box.right - 500, *lv, None))
+                    lv = getattr(p, "levels", None)   # known from the round before
+                    if lv:
+                        blocked.append((p.dx + p.box.left + 500, p.dx + p.box.right - 500, *lv, None))
+        for r, p, s in stacks:   # the stacks' Metal4 pads
+            blocked.append((p.dx + s["x"] - max(s["width"] // 2, 310), p.dx + s["x"] + max(s["width"] // 2, 310), 2 * r + 1, 2 * r + 1, s["net"]))
         for net in sorted({n for ch in channel for n in ch}, key=lambda n: (-opt(n, "trunks", 1), -sum(n in ch for ch in channel), n)):
             chs = [c for c, ch in enumerate(channel) if net in ch]
             if len(chs) < 2 and side.get(net) not in ("N", "S"):
@@ -700,10 +797,7 @@ def draw(cell):
             count = opt(net, "trunks", 1)
             targets = [xs[len(xs) // 2]] if count == 1 else [xs[0] + (xs[-1] - xs[0]) * (i + 0.5) / count for i in range(count)]
             for target in opt(net, "trunk_at", None) or targets:
-                if isinstance(target, str):   # on a part: "XM1", "XM1+3.5" or "XM1-2"
-                    ref, sign, shift = re.fullmatch(r"(.+?)(?:([+-])([\d.]+))?", target).groups()
-                    target = placed[ref].dx + placed[ref].box.center().x + (-1 if sign == "-" else 1) * nm(float(shift or 0) * 1e-6)
-                x = find_x(net, target, w, lo, hi)
+                x = find_x(net, at_part(target), w, lo, hi)
                 trunks.setdefault(net, []).append({"x": x, "width": w, "lo": lo, "hi": hi})
                 blocked.append((x - w // 2, x + w // 2, lo, hi, net))
             edge = opt(net, "edge_trunks", 0)   # short ones from the edge to the nearest channel
@@ -711,9 +805,10 @@ def draw(cell):
                 c = chs[0] if side[net] == "S" else chs[-1]
                 lo, hi = (-1, 2 * c) if side[net] == "S" else (2 * c, top_level + 1)
                 xs = sorted(s["x"] for s in channel[c][net])
-                for i in range(edge):
-                    x = find_x(net, xs[0] + (xs[-1] - xs[0]) * (i + 0.5) / edge, w, lo, hi)
-                    trunks.setdefault(net, []).append({"x": x, "width": w, "lo": lo, "hi": hi})
+                spots = edge if isinstance(edge, list) else [xs[0] + (xs[-1] - xs[0]) * (i + 0.5) / edge for i in range(edge)]
+                for target in spots:   # a count spread over the straps, or a list of places
+                    x = find_x(net, at_part(target), w, lo, hi)
+                    trunks.setdefault(net, []).append({"x": x, "width": w, "lo": lo, "hi": hi, "edge": True})
                     blocked.append((x - w // 2, x + w // 2, lo, hi, net))
 
         # tracks: one a net a channel, packed into lanes by the left-edge rule under vertical
@@ -727,16 +822,28 @@ def draw(cell):
             for net, ss in ch.items():
                 x0 = min(s["x"] - s["width"] // 2 for s in ss)
                 x1 = max(s["x"] + s["width"] // 2 for s in ss)
-                for t in trunks.get(net, []):
-                    if t["lo"] <= 2 * c <= t["hi"]:
-                        x0, x1 = min(x0, t["x"] - t["width"] // 2), max(x1, t["x"] + t["width"] // 2)
+                # the track reaches the edge trunks that end in this channel, the nearest of the
+                # main trunks (each spans all the net's channels), and all of these in the net's
+                # top channel, which so joins them
+                through = [t for t in trunks.get(net, []) if t["lo"] <= 2 * c <= t["hi"]]
+                main = [t for t in through if not t.get("edge")]
+                reach_ = [t for t in through if t.get("edge")]
+                if c == max(k for k, ch_ in enumerate(channel) if net in ch_):
+                    reach_ += main
+                elif main:
+                    reach_.append(min(main, key=lambda t: abs(t["x"] - (x0 + x1) / 2)))
+                for t in reach_:
+                    x0, x1 = min(x0, t["x"] - t["width"] // 2), max(x1, t["x"] + t["width"] // 2)
                 if port_channel.get(net) == c and side[net] in ("W", "E") and not opt(net, "tm1"):
                     x0, x1 = (xmin, x1) if side[net] == "W" else (x0, xmax)
                 if x1 - x0 < 800:   # M3.d: 0.144 um2 at least
                     x0, x1 = snap((x0 + x1) / 2 - 400), snap((x0 + x1) / 2 + 400)
                 above = sum(s["dir"] < 0 for s in ss) / len(ss)
-                key = {"low": 0, "high": 4}.get(opt(net, "lane", None), 1 if above < 0.34 else 3 if above > 0.66 else 2)
-                items[net] = {"net": net, "x0": x0, "x1": x1, "width": width(net, "track"), "key": key}
+                side_ = opt(net, "lane", None)   # "near": the lane next to the row most of its straps come from
+                if side_ == "near":
+                    side_ = "top" if above > 0.5 else "low"
+                key = {"low": 0, "high": 4}.get(side_, 1 if above < 0.34 else 3 if above > 0.66 else 2)
+                items[net] = {"net": net, "x0": x0, "x1": x1, "width": width(net, "track"), "key": key, "top": side_ == "top"}
             below = {}
             for net, ss in ch.items():
                 for s in ss:
@@ -754,11 +861,16 @@ def draw(cell):
             todo = sorted(items.values(), key=lambda i: (i["key"], i["x0"], i["net"]))
             while todo:
                 lane = []
-                for item in todo:
-                    if all(n in done for n in under[item["net"]]) and all(
-                            o["x1"] + gap(o["width"], item["width"]) <= item["x0"] or item["x1"] + gap(o["width"], item["width"]) <= o["x0"]
-                            for o in lane):
-                        lane.append(item)
+                # a net with "lane": "top" waits for the others, so that its track lies highest
+                waits = [{i["net"] for i in todo if i["top"] and any(not o["top"] for o in todo)}, set()]
+                for skip in waits:
+                    for item in todo:
+                        if item["net"] not in skip and all(n in done for n in under[item["net"]]) and all(
+                                o["x1"] + gap(o["width"], item["width"]) <= item["x0"] or item["x1"] + gap(o["width"], item["width"]) <= o["x0"]
+                                for o in lane):
+                            lane.append(item)
+                    if lane:
+                        break
                 if not lane:
                     left = sorted(i["net"] for i in todo)
                     raise SystemExit(f"{cell}: channel {c}: the straps of {', '.join(left)} cross each other both ways; move a part")
@@ -772,18 +884,19 @@ def draw(cell):
         # overlays, each MIM as low (over) or as high (under) as the MIMs placed before it allow. A
         # row whose hanging MIMs would meet those standing below grows at its top, and all is placed
         # again.
-        lift = [0] * R
+        lift, push = [0] * R, [0] * (R + 1)
         for attempt in range(20):
             y, track, row_y, chan_y = EDGE, {}, [], []
             for c in range(R + 1):
+                y += push[c]   # a row marked "above" starts, with its channel, over the MIMs it names
                 c0 = y
                 y += 400
                 w = 0
                 pad = 0
-                for lane in lanes[c]:   # a net's "space" keeps the next lanes away from its track
+                for k, lane in enumerate(lanes[c]):   # a net's "space" keeps the lanes beside away from its track
                     w = max(i["width"] for i in lane)
                     more = max(round(1000 * opt(i["net"], "space", 0)) for i in lane)
-                    y += max(pad, more)
+                    y += max(pad, more) if k else 0
                     for item in lane:
                         item["y"] = y + w // 2
                         item["c"] = c
@@ -797,13 +910,15 @@ def draw(cell):
                 ring = RING + 200 if devrows[c][0].get("ring") else 0
                 base = y
                 y += ring
-                for p in parts[c]:
-                    p.dy = y - p.box.bottom
-                y += max(p.box.height() for p in parts[c]) + ring + lift[c]
+                tall = max(p.box.height() for p in parts[c])
+                for p in parts[c]:   # ':top' aligns a part with the row's top
+                    p.dy = y - p.box.bottom + (tall - p.box.height() if getattr(p, "top", False) else 0)
+                y += tall + ring + lift[c]
                 row_y.append((base, y))
             ymin, ymax = 0, y + EDGE
-            laid, short = [], 0
-            for row, built in overlays:
+            laid, short, meets = [], 0, None
+            # from the lowest row up (the table may name a MIM before those under it)
+            for row, built in sorted(overlays, key=lambda rb: ("under" in rb[0], rb[0].get("over", 0))):
                 for p in built:
                     if p.kind == "gap":
                         continue
@@ -814,28 +929,37 @@ def draw(cell):
                         for q in laid:
                             if q.over[0] == "over" and q.abs_box().left < x1 and q.abs_box().right > x0:
                                 y0 = max(y0, q.abs_box().top + 600)   # TM1.b between their TopMetal1
-                        p.dy = y0 - b.bottom
+                        p.dy = y0 - b.bottom + p.shift
                     else:
                         y1 = row_y[row["under"]][1]
                         for q in laid:
                             if q.over[0] == "under" and q.abs_box().left < x1 and q.abs_box().right > x0:
                                 y1 = min(y1, q.abs_box().bottom)
-                        p.dy = y1 - b.top
+                        p.dy = y1 - b.top + p.shift
                     for q in laid:
                         if q.abs_box().overlaps(p.abs_box()):
                             if q.over[0] == "over" and p.over[0] == "under":
                                 short = max(short, q.abs_box().top - p.abs_box().bottom)
                             else:
-                                raise SystemExit(f"{cell}: {p.name} over the rows meets {q.name}")
+                                meets = meets or f"{cell}: {p.name} over the rows meets {q.name}"
                     for r, row_parts in enumerate(parts):
                         for q in row_parts:
                             if q.kind == "cmim" and q.abs_box().overlaps(p.abs_box()):
-                                raise SystemExit(f"{cell}: {p.name} over the rows meets {q.name}")
+                                meets = meets or f"{cell}: {p.name} over the rows meets {q.name}"
                     laid.append(p)
                     ymax = max(ymax, p.abs_box().top + EDGE)
-            if not short:
+            pushed = False
+            for c, (row, _) in enumerate(devrows):
+                tops = [q.abs_box().top for q in laid if base_name(q.name) in row.get("above", [])]
+                if tops and max(tops) + 600 > chan_y[c][0]:
+                    push[c] += snap(max(tops) + 600 - chan_y[c][0])
+                    pushed = True
+            if meets and not pushed:
+                raise SystemExit(meets)
+            if not short and not pushed:
                 break
-            lift[min(row["under"] for row, _ in overlays if "under" in row)] += snap(short)
+            if short:
+                lift[min(row["under"] for row, _ in overlays if "under" in row)] += snap(short)
         else:
             raise SystemExit(f"{cell}: the MIMs over the rows do not fit")
 
@@ -855,7 +979,18 @@ def draw(cell):
                         end_y = (s["hi"] if s["dir"] < 0 else s["lo"]) + s["part"].dy
                         ty = track[(c, s["net"])]["y"]
                         now[id(s)] = (level(min(ty, end_y)), level(max(ty, end_y)))
-        if all(reach.get(k, (99, -1))[0] <= v[0] and v[1] <= reach.get(k, (99, -1))[1] for k, v in now.items()):
+        covers = {}   # the levels each MIM's plate covers, for "clear"
+        for row, built in overlays:
+            for p in built:
+                if p.device:
+                    m5 = p.m5.transformed(p.trans).moved(p.dx, p.dy).enlarged(0, -1000)   # a plate's edge just over a channel leaves it
+                    covers[p.name] = (level(m5.bottom), level(m5.top))
+        same = all(getattr(p, "levels", None) == covers.get(p.name) for _, built in overlays for p in built if p.device)
+        for _, built in overlays:
+            for p in built:
+                if p.device:
+                    p.levels = covers[p.name]
+        if same and all(reach.get(k, (99, -1))[0] <= v[0] and v[1] <= reach.get(k, (99, -1))[1] for k, v in now.items()):
             break
         reach = {k: (min(v[0], reach.get(k, v)[0]), max(v[1], reach.get(k, v)[1])) for k, v in now.items()}
     else:
@@ -942,6 +1077,8 @@ def draw(cell):
                 continue
             t = pya.Trans(p.dx, p.dy)
             top.insert(pya.CellInstArray(p.cell.cell_index(), t * p.trans))
+            for c, tr in getattr(p, "extra", []):
+                top.insert(pya.CellInstArray(c.cell_index(), t * p.trans * tr))
             for name, box in p.shapes:
                 top.shapes(layer[name]).insert(box.transformed(t))
         run = []   # NWell over each run of pmos and ntap1 on one net, covering their own wells (NW.b) and gate bars
@@ -961,6 +1098,30 @@ def draw(cell):
         top.insert(pya.CellInstArray(p.cell.cell_index(), t * p.trans))
         for name, box in p.shapes:
             top.shapes(layer[name]).insert(box.transformed(t))
+
+    # local nets: each pin (a gate feed's Via1 pad, a resistor's head) climbs on a stack of
+    # Metal2 to Metal4 pads straight up into its MIM's bottom plate, which lies over it
+    for r, p, s in stacks:
+        net = s["net"]
+        mim = placed.get(stacked[net])
+        if mim is None or mim.kind != "cmim":
+            raise SystemExit(f"{cell}: local net {net}: {stacked[net]} is no MIM of the table")
+        plate = mim.m5.transformed(mim.trans).moved(mim.dx, mim.dy)
+        x, y0, y1 = p.dx + s["x"], p.dy + s["lo"], p.dy + s["hi"]
+        hw, hh = max(s["width"] // 2, 310), max((y1 - y0) // 2, 310)
+        pad = pya.Box(x - hw, snap((y0 + y1) / 2 - hh), x + hw, snap((y0 + y1) / 2 + hh))
+        if s["pin"] == "gate" and net in spec.get("tall", []):   # the pads reach along the fingers: more cuts
+            act = p.active.transformed(p.trans).moved(p.dx, p.dy)
+            pad = pya.Box(pad.left, min(pad.bottom, max(act.bottom, plate.bottom + 200)),
+                          pad.right, max(pad.top, min(act.top, plate.top - 200)))
+        if not pad.inside(plate.enlarged(-200, -200)):
+            raise SystemExit(f"{cell}: {p.name}'s {net} pin at ({x / 1000:g}, {y0 / 1000:g}) um is not under {mim.name}'s plate")
+        n = {}
+        for metal, via in (("Metal2", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via4")):
+            top.shapes(layer[metal]).insert(pad)
+            n[via] = via_array(via, pad)
+        route(net, "stack", "Metal2", pad, {"Via1": s["vias"].get("Via1", 0), **n})
+        graph.stack(net, p, s, x, mim, n)
 
     # rings: ptap1 sides round a ringed row, joined on Metal1; Via1 wherever a strap of the
     # substrate net crosses them, and a strap from each end down to the row's channel
@@ -1026,10 +1187,11 @@ def draw(cell):
             graph.track(net, c, item)
     for net, ts in trunks.items():
         for k, t in enumerate(ts):
+            x0, x1 = t["x"] - t["width"] // 2, t["x"] + t["width"] // 2
             ys = [track[(c, net)] for c in range(len(channel)) if (c, net) in track and t["lo"] <= 2 * c <= t["hi"]]
+            ys = [i for i in ys if i["x0"] <= x0 and x1 <= i["x1"]]   # the tracks that reach it
             t["y0"] = ymin if t["lo"] < 0 else min(i["y"] - i["width"] // 2 for i in ys)
             t["y1"] = ymax if t["hi"] > top_level else max(i["y"] + i["width"] // 2 for i in ys)
-            x0, x1 = t["x"] - t["width"] // 2, t["x"] + t["width"] // 2
             n = 0
             for i in ys:
                 m = via_array("Via3", pya.Box(x0, i["y"] - i["width"] // 2, x1, i["y"] + i["width"] // 2))
@@ -1133,6 +1295,7 @@ def draw(cell):
             for row in parts] + [[(p.name, round((p.dx + p.box.left) / 1000, 1), round((p.dx + p.box.right) / 1000, 1),
                                    round((p.dy + p.box.bottom) / 1000, 1), round((p.dy + p.box.top) / 1000, 1)) for p in laid]]
     report["_plan"] = {"rows_um": [[round(a / 1000, 1), round(b / 1000, 1)] for a, b in row_y], "parts": plan,
+                       "trunks": {n: [(round(t["x"] / 1000, 1), t["width"] / 1000, t["lo"], t["hi"]) for t in ts] for n, ts in trunks.items()},
                        "lanes": [[[(i["net"], round(i["x0"] / 1000), round(i["x1"] / 1000), i["width"] / 1000) for i in lane] for lane in ch] for ch in lanes]}
     return ly, report, (xmin, ymin, xmax, ymax)
 
@@ -1198,6 +1361,17 @@ class Graph:
         self.pins.setdefault(net, {}).setdefault(p.name, [])
         if end not in self.pins[net][p.name]:
             self.pins[net][p.name].append(end)
+
+    def stack(self, net, p, s, x, mim, n):
+        pin, end = f"P:{p.name}:{s['pin']}:{x}", f"P:{mim.name}:bottom"
+        self.via(net, pin, f"Q2:{id(s)}", "Via1", s["vias"].get("Via1", 0))
+        self.via(net, f"Q2:{id(s)}", f"Q3:{id(s)}", "Via2", n["Via2"])
+        self.via(net, f"Q3:{id(s)}", f"Q4:{id(s)}", "Via3", n["Via3"])
+        self.via(net, f"Q4:{id(s)}", end, "Via4", n["Via4"])
+        for name, node in ((p.name, pin), (mim.name, end)):
+            self.pins.setdefault(net, {}).setdefault(name, [])
+            if node not in self.pins[net][name]:
+                self.pins[net][name].append(node)
 
     def crossing(self, net, k, t, item, n):
         a = self.point(net, f"T{item['c']}", t["x"], "Metal3", item["width"])
@@ -1314,6 +1488,8 @@ def main(argv):
             print(f"channel {c}: {len(ch)} lanes")
             for lane in ch:
                 print("   ", " | ".join(f"{n} {a}..{b} w{w:g}" for n, a, b, w in lane))
+        for n, ts in sorted(plan["trunks"].items()):
+            print(f"trunks {n}: " + ", ".join(f"x {x} w {w:g} levels {lo}..{hi}" for x, w, lo, hi in ts))
         for r, row in enumerate(plan["parts"]):
             print(f"row {r} " + (f"y {plan['rows_um'][r]}" if r < len(plan["rows_um"]) else "over the rows"))
             for item in row:
