@@ -13,10 +13,10 @@ XL0 rfin gnd blunc_ind l=2.7n
 * Lb: series peaking of the boost output into M1's gate: |A| stays 2.3 to 2.4 to 7 GHz (its
 * phase still lags, 26 to 54 degrees, from R2 and d2's capacitance).
 XLb d2 y blunc_ind l=4n
-* L1: shunt peaking of d1, L1/(R1^2*C_d1) about 0.85 with C_d1 about 150 fF (the follower's
+* L1: shunt peaking of d1, L1/(R1^2*C_d1) about 0.9 with C_d1 about 220 fF drawn (the follower's
 * input, M1's drain, R1's body): NF at 7 GHz at ss_hot 3.79 dB against 3.97 dB with 6 nH.
 XL1 n1 vdd_cg blunc_ind l=8n
-* L3: shunt peaking of d3 (R3 = 79 ohm, C_d3 about 0.35 pF with the cascode's drain), so that
-* v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
-XL3 n3 vdd_cs blunc_ind l=2.1n
+* L3: shunt peaking of d3 (R3 = 69 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
+* wiring), so that v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
+XL3 n3 vdd_cs blunc_ind l=3n
 .ends blunc

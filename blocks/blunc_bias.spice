@@ -6,7 +6,7 @@
 * drain drop) and one replica line a finger.
 .subckt blunc_bias iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias gnd
 * iu: one nmos unit (4u/8u), iref/12; ia = 2 units; vt: the taps' drop below vdd, the cg stage's
-* drain drop (0.625 mA into R1 and L1, 263.5 ohm).
+* drain drop (0.75 mA into R1 and L1 with its route, about 215 ohm).
 .param iu = {50u/12} ia = {2*iu} vt = 0.165
 * RT = vt/ia at w = 0.5 um (rppd: 260 ohm/sq on w + 6 nm, 35 ohm.um a head). Each top resistor
 * has RT's length and its width scaled by its current, so heads and body keep RT's shares and
@@ -39,9 +39,9 @@ XMA g g vref vdd_bias sg13_lv_pmos w=64u l=2u ng=2
 XMNA ya iref gnd gnd sg13_lv_nmos w=8u l=8u ng=2
 XMNAC g vc ya gnd sg13_lv_nmos w=4u l=0.5u ng=2
 
-* cg replica: M1 is m1f fingers, 15 at 0.625 mA; x, its source, sits rx above gnd (L0's series
+* cg replica: M1 is m1f fingers, 18 at 0.75 mA; x, its source, sits rx above gnd (L0's series
 * resistance and the rfin route).
-.param ncg = 4 m1f = 15 icg = {0.625m/15} rx = 4.7
+.param ncg = 4 m1f = 18 icg = {0.625m/15} rx = 4.7
 XR1T vdd_bias ecg gnd rppd w={(wt+6n)*(ncg*icg+iu)/ia-6n} l={lt} b=0
 * M1R: 4 fingers, 167 uA. One instance a finger, so each draws its own mismatch, as the
 * drawn fingers do.
@@ -74,9 +74,9 @@ XMNBBC vb_bst vc ybb gnd sg13_lv_nmos w=2u l=0.5u ng=1
 XCBST vb_bst gnd cap_cmim w=36.5u l=36.5u
 
 * cs replica: M3 is 144 fingers at 6.6 mA under M3c (240 um), which carries 5.53 mA at tt (the
-* bleed takes the rest) into R3 and L3 (89.5 ohm): d3 sits dcs below vdd, jcas is M3c's current
+* bleed takes the rest) into R3 and L3 (74 ohm): d3 sits dcs below vdd, jcas is M3c's current
 * a metre. ncsc: the cascode replica's fingers, near 2 um each.
-.param ncs = 4 ics = {6.6m/144} dcs = 0.50 jcas = {5.53m/240u} ncsc = 3
+.param ncs = 4 ics = {6.6m/144} dcs = 0.41 jcas = {5.53m/240u} ncsc = 3
 XR3T vdd_bias ecs gnd rppd w={(wt+6n)*(ncs*ics+iu)/ia-6n} l={lt} b=0
 XR3B ecs d3r gnd rppd w=1u l={((dcs-vt)/(ncs*ics) - 70)*(1.006/260)*1u} b=0
 * M3CR: cascode replica at M3c's density (fingers on the 10 nm grid), so M3R's drain sits at M3's.
@@ -102,8 +102,8 @@ XRW1 vb_cas rwm gnd rppd w=1u l=38.4u b=0
 XRW2 rwm wcd gnd rppd w=1u l=38.4u b=0
 * MCD: one finger of 0.67 um at 16.7 uA, M3c's density (5.53 mA on 240 um at tt) within 10 %.
 XMCD wcd vb_cas q gnd sg13_lv_nmos w=0.67u l=0.13u ng=1
-* RQ: 12.0 kOhm; q is M3's drain voltage (about 110 mV over its Vdsat at tt).
-XRQ q gnd gnd rppd w=1u l=46.4u b=0
+* RQ: 13.3 kOhm; q is M3's drain voltage (155 mV over its Vdsat at tt, 104 at ss_cold).
+XRQ q gnd gnd rppd w=1u l=51.5u b=0
 * RQV: 94 kOhm from vdd_bias, in four quarters: dq/dvdd = RQ/(RQ + RQV) = 0.11, so M3 keeps
 * 100 mV at ff_cold (94 mV with q from iref alone) while the cascode keeps it at ff_hot.
 XRQV1 vdd_bias rq1 gnd rppd w=0.5u l=45.75u b=0
@@ -113,15 +113,15 @@ XRQV4 rq3 q gnd rppd w=0.5u l=45.75u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas gnd cap_cmim w=36.5u l=36.5u
 
-* sf replica: each sink is 40 fingers (L = 0.26 um) at 2.4 mA under a follower of 50 fingers
+* sf replica: each sink is 48 fingers (L = 0.26 um) at 2.4 mA under a follower of 40 fingers
 * (ifol a finger); the follower replica runs nfr fingers, near nsf*isf/ifol, at the follower's
-* density. One sink finger costs 60 uA.
-.param nsf = 4 isf = {2.4m/40} ifol = {2.4m/50} nfr = 5
+* density. One sink finger costs 50 uA.
+.param nsf = 4 isf = {2.4m/48} ifol = {2.4m/40} nfr = 5
 XR4T vdd_bias esf gnd rppd w={(wt+6n)*(nsf*isf+iu)/ia-6n} l={lt} b=0
 * MFR: follower replica, gate at vdd_bias: its source sits at vdd - Vgs(follower), the sinks'
 * drain voltage at every corner.
 XMFR esf vdd_bias sfr gnd sg13_lv_nmos w={nfr*10n*floor(2u*nsf*isf/ifol/nfr/10n+0.5)} l=0.13u ng={nfr}
-* MSR: 4 sink fingers at the sinks' L, 240 uA.
+* MSR: 4 sink fingers at the sinks' L, 200 uA.
 XMSR1 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR2 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR3 sfr vb_sf gnd gnd sg13_lv_nmos w=2u l=0.26u ng=1

@@ -1,7 +1,7 @@
 * blunc_cs: cascoded common-source cancelling stage. M3 senses x through Cb3; its drain
 * current into R3 (shunt-peaked by L3, n3 to vdd_cs, outside) puts -k*gm3*R3*v(x) on d3,
 * the antiphase copy of d1, and cancels M1's noise when k*gm3*R3 = R1/Rs.
-* Below about 1.15 V, I3*R3 (0.57 V) leaves M3 and its cascode too little: a bleed source XBP
+* Below about 1.15 V, I3*R3 (0.46 V) leaves M3 and its cascode too little: a bleed source XBP
 * then feeds part of M3's current into s3, so R3 carries less DC for the same R3. A small
 * replica of the load (XBC, XBK, XBRX) sets the bleed, which falls as vdd rises: 0.7 mA at tt,
 * none at ff_cold.
@@ -19,17 +19,17 @@ XM3c d3 vb_cas s3 gnd sg13_lv_nmos w=240u l=0.13u ng=120
 XCb3 x g3 cap_cmim w=55u l=54u
 * Rg3: 10 kOhm; it shunts x through Cb3, a noise term of about Rs/Rg3 = 0.005.
 XRg3 vb_cs g3 gnd rppd w=0.5u l=19u b=0
-* R3: 86 ohm, so k*gm3*R3 is near R1/Rs = 5 with the narrower M3. Width 10 um, as R1.
-XR3 d3 n3 gnd rppd w=10u l=3.08u b=0
+* R3: 69 ohm, so k*gm3*R3 is near R1/Rs = 4. Width 10 um, as R1.
+XR3 d3 n3 gnd rppd w=10u l=2.41u b=0
 * XBC: three fingers of M3 on vb_cs, 1/48 of I3; the replica's current.
 XBC kc vb_cs gnd gnd sg13_lv_nmos w=6u l=0.13u ng=3
 * XBK: one cascode finger on vb_cas; ties kc (0.40 to 0.52 V while the bleed runs) to ground,
 * not to vdd.
 XBK kp vb_cas kc gnd sg13_lv_nmos w=2u l=0.13u ng=1
-* XBRX: 4.6 kOhm, the replica load (R3 times 48, and 12 % for its lower current density): from
+* XBRX: 3.7 kOhm, the replica load (R3 times 48, and 12 % for its lower current density): from
 * vdd it supplies XBC's 0.14 mA until vdd falls to about 1.15 V; the rest, (vdd - kc)/XBRX
 * short of XBC's current, comes from XBPA.
-XBRX vdd_cs kc gnd rppd w=1u l=17.7u b=0
+XBRX vdd_cs kc gnd rppd w=1u l=14.2u b=0
 * XBPA, XBPA2: pmos mirror of that shortfall (0 to 15 uA); L = 1 um for matching at uA.
 XBPA kp kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2
 XBPA2 kn kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2

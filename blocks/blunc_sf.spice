@@ -7,12 +7,11 @@
 *   G = gm / (gm + gmb + gds_f + gds_s + 1/50) * Csf / (Csf + Cin),  Cin = Cgd + Cgs*(1 - G).
 * The pair is symmetric: the n side copies the p side device for device.
 .subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gp gn sbp sbn gnd
-* Followers: 50 fingers of 2 um at 2.4 mA (2.5 mA bought 0.1 dB of Sds21 for 0.24 mW).
-* Cin (Cgd + Cgs*(1 - G)) is most of d1's capacitance, and d1's pole (R1 = 250 ohm) bounds
-* the band: 100 um keeps Cin near 85 fF; 120 um gave 0.45 dB more NF margin at 3.1 GHz but
-* 0.7 dB less Sds21 at 7 GHz (ss_hot).
-XMFP vdd_sf gp outp gnd sg13_lv_nmos w=100u l=0.13u ng=50
-XMFN vdd_sf gn outn gnd sg13_lv_nmos w=100u l=0.13u ng=50
+* Followers: 40 fingers of 2 um at 2.4 mA. Cin (Cgd + Cgs*(1 - G)) is most of d1's capacitance,
+* and d1's pole bounds the band: on the drawn core 80 um gave 0.4 dB more Sds21 at 7 GHz at
+* ss_hot than 100 um (gain 0.44 against 0.45 at 5 GHz).
+XMFP vdd_sf gp outp gnd sg13_lv_nmos w=80u l=0.13u ng=40
+XMFN vdd_sf gn outn gnd sg13_lv_nmos w=80u l=0.13u ng=40
 * Csf: 36.5 x 36.5 um, 2.0 pF, about 20 times Cin (at least 10): 5% divider loss. Top plate (PLUS)
 * on the drain node, so d1's short route lands on the top metal.
 XCSP d1 gp cap_cmim w=36.5u l=36.5u
@@ -21,12 +20,11 @@ XCSN d3 gn cap_cmim w=36.5u l=36.5u
 * 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
 XRGP gp vdd_sf gnd rppd w=0.5u l=38.6u b=0
 XRGN gn vdd_sf gnd rppd w=0.5u l=38.6u b=0
-* Sinks: 40 fingers of 2 um at L = 0.26 um, 2.4 mA each at tt: the W/L (and so Vdsat and
-* gm_s, whose noise current goes straight into the port) of 20 fingers at 0.13 um, with four
-* times the area, so the bias block's four replica fingers (62.5 uA each) spread half as much
-* for the current that two 0.13 um fingers took (4 x 60 uA).
-XMSP outp sbp gnd gnd sg13_lv_nmos w=80u l=0.26u ng=40
-XMSN outn sbn gnd gnd sg13_lv_nmos w=80u l=0.26u ng=40
+* Sinks: 48 fingers of 2 um at L = 0.26 um, 2.4 mA each at tt: long enough that the bias
+* block's four replica fingers (50 uA each) have four times the area of 0.13 um ones, wide
+* enough for 110 mV beyond Vdsat at ss_hot under the smaller followers' outputs.
+XMSP outp sbp gnd gnd sg13_lv_nmos w=96u l=0.26u ng=48
+XMSN outn sbn gnd gnd sg13_lv_nmos w=96u l=0.26u ng=48
 * Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
 * noise off the sink gate at RF.
 XRBP vb_sf sbp gnd rppd w=0.5u l=18u b=0
