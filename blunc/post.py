@@ -27,7 +27,7 @@ class PostError(ValueError):
     """A bench whose files don't give its figures."""
 
 
-# --- benches ------------------------------------------------------------------
+# Benches.
 
 def _sp3(path: Path):
     f, s = rf.sparams(raw.read_plot(path, "frequency", "s_1_1"), ports=3)
@@ -193,7 +193,7 @@ BENCHES = {"sp": bench_sp, "noise": bench_noise, "p1db": bench_p1db, "power": be
            "startup": startup.bench, "log": lambda folder, args: []}
 
 
-# --- command line --------------------------------------------------------------
+# Command line.
 
 def _common(parser: argparse.ArgumentParser) -> argparse.ArgumentParser:
     """The options every bench takes, before or after its name."""
