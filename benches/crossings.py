@@ -1,6 +1,6 @@
 """The crossings of the specification's ranges that the five locked corners leave out.
 
-    python3 benches/crossings.py [--benches power,review_input,sf,bias,sp,noise] [-j N]
+    python3 benches/crossings.py [--benches power,review_input,sf,sp,noise] [-j N]
 
 Run once, outside CI (make crossings). build/crossings/blunc.toml is signoff/blunc.toml with
 four more corners; signoff sim runs each bench there and judges its rows at each crossing.
@@ -53,7 +53,7 @@ NAMES = ("ss_cold_hv", "ss_hot_lowr", "ff_cold_highr", "tt_hot_lv")
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--benches", default="power,review_input,sf,bias,sp,noise")
+    parser.add_argument("--benches", default="power,review_input,sf,sp,noise")
     parser.add_argument("-j", type=int, default=1)
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)

@@ -14,9 +14,10 @@ XM3 s3 g3 gnd_cs gnd sg13_lv_nmos w=288u l=0.13u ng=144
 * M3c: cascode; its source admittance (gm3c 45 to 56 mS) holds M3's Miller factor near 2,
 * two thirds of M3's width to keep d3's capacitance down (wider lags h3 at 7 GHz).
 XM3c d3 vb_cas s3 gnd sg13_lv_nmos w=240u l=0.13u ng=120
-* Cb3: 4.5 pF against M3's input of about 0.65 pF, so k = v(g3)/v(x) is at least 0.85 with
-* the capacitors at their low end (ff_cold).
-XCb3 x g3 cap_cmim w=55u l=54u
+* Cb3: 4.8 pF against M3's input of about 0.65 pF, so k = v(g3)/v(x) is at least 0.85 with the
+* capacitors at their low end (ff_cold); 55 x 54 um gave 0.846 there (extracted), 58 x 57 um
+* 0.858 but 20 fF more at x and 0.1 dB less Sds21 at 7 GHz.
+XCb3 x g3 cap_cmim w=57u l=56u
 * Rg3: 10 kOhm; it shunts x through Cb3, a noise term of about Rs/Rg3 = 0.005.
 XRg3 vb_cs g3 gnd rppd w=0.5u l=19u b=0
 * R3: 69 ohm, so k*gm3*R3 is near R1/Rs = 4. Width 10 um, as R1.
