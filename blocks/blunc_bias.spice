@@ -1,9 +1,6 @@
-* blunc_bias: each vb_* is the gate voltage of a replica of its stage's device (2 um fingers,
-* L 0.13 um, the device's current density, its drain at the device's drain voltage), fed
-* ia*RT/R_top - ib from vdd_bias by a pmos comparator that holds its tap at vref; so each stage
-* current is its ratio of iref (cg 12.5, boost 24, cs 132, sf 50 a side). To re-ratio a stage:
-* its section's .param line (n*: replica fingers, i*: the device's current a finger, d*: its
-* drain drop) and one replica line a finger.
+* blunc_bias: each vb_* is the gate of a replica of its stage's device, at its current density
+* and drain voltage, held by a pmos comparator; stage currents over iref: cg 15, boost 24, cs 132,
+* sf 48 a side. A stage is re-ratioed on its .param line and its replica lines.
 .subckt blunc_bias iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias gnd
 * iu: one nmos unit (4u/8u), iref/12; ia = 2 units; vt: the taps' drop below vdd, the cg stage's
 * drain drop (0.75 mA into R1 and L1 with its route, about 215 ohm).

@@ -1,0 +1,192 @@
+Design review of blunc: findings, fixes and the runs that cover them
+=====================================================================
+
+The project's review table, for the findings of the design review of the plan (R1 to R10),
+the case of the second review of the plan, and the review of the first cut (F1 to F6), each
+titled in the specification's design-review clause. Severity: *high* breaks a binding row of
+the specification, *medium* an own row or the margin, *low* a printed figure.
+
+Unless a row says otherwise, figures are from the **extracted core** (blunc_core as drawn by
+layout/blunc_core.py, capacitance-only extraction, with the generated route resistances of
+blocks/blunc_routes.spice), one `signoff sim signoff/blunc.toml BENCH --corner CORNER` for each
+bench and corner on commit b14431d, listed as tt / ss_hot / ff_hot / ff_cold / ss_cold.
+"Schematic" marks a run with `--schematic` (the hand-written blocks, no wiring). The per-device
+noise terms come only from the schematic: the extracted netlist renumbers the devices, so the
+noise bench's grouping by name cannot split it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, and its figures
+   * - R1
+     - C at x twice its budget; S11 near -8 dB at tt and -7 dB at ss_hot
+     - high
+     - M3 cascoded, M3 at 144 fingers, L0 2.7 nH centred on the measured C at x
+     - review_input (L0 removed, C = Im(Y)/w), row ``cx``: 486 / 481 / 507 / 499 / 433 fF against
+       600 fF; blunc_core.toml's row ``cx`` on the core alone. sp, row ``s11``: -11.22 / -11.49 /
+       -12.01 / -11.01 / -10.32 dB. Met.
+   * - R2
+     - the Cb3 divider starves M3 (k 0.55 to 0.64)
+     - high
+     - Cb3 57 x 56 um (4.8 pF); the balance written k*gm3*R3 = R1/Rs
+     - review_input, row ``k_divider``: 0.874 / 0.890 / 0.886 / 0.854 / 0.885 (at least 0.85).
+       Met. M3's noise term at ss_hot (schematic): 0.41 / 0.30 / 0.27 at 3.1 / 5 / 7 GHz.
+   * - R3
+     - cancellation only at the input resonance; the M1 group adds about 0.2 to F at the band
+       edges
+     - medium
+     - C at x kept low and the resonance centred; the residual is the model's to carry
+     - noise with ``--terms`` at ss_hot (schematic): M1 group (M1, M2, R2, Lb, M1's gate
+       resistor) 0.21 / 0.14 / 0.32 at 3.1 / 5 / 7 GHz, over the 0.2 budgeted at 7 GHz. Open
+       (signoff/pending ``m1group_edges``).
+   * - R4
+     - the drains do not track: d1 lags d3
+     - high
+     - L1 shunt peaking of d1, R1 and R3 from one rppd width, d1 short; equal normalised
+       responses asked
+     - review_input, drain phase at 7 GHz: -36.5 / -33.8 / -33.1 / -37.4 / -37.8 deg; sp, rows
+       ``phase_balance`` (34.7 to 40.6 deg against 10) and ``gain_balance`` (2.39 to 3.19 dB
+       against 1). Not met (doc/failures.md, items 27 and 39; pending).
+   * - R5
+     - follower gain of 0.6 not reachable
+     - medium
+     - budgeted at 0.5; 80 um followers at 2.4 mA, Csf 36.5 x 36.5 um
+     - sf bench, printed row ``follower_gain``: 0.457 / 0.432 / 0.445 / 0.473 / 0.456 (0.45
+       wanted). Not met at ss_hot and ff_hot (pending).
+   * - R6
+     - follower outputs at 0 V; sinks in triode
+     - high
+     - follower gates returned to vdd_sf through rppd; sinks mirrored from a sink replica
+     - power, outputs 0.490 / 0.356 / 0.454 / 0.630 / 0.317 V, sinks 279 / 114 / 215 / 442 /
+       121 mV beyond Vdsat; row ``headroom`` 155.5 / 111.5 / 127.2 / 169.7 / 103.7 mV; p1db gain
+       error 0.131 to 0.168 dB. Met.
+   * - R7
+     - nmos-only bias; DIBL breaks the ratios
+     - high
+     - pmos mirrors; each replica's drain held at its device's drain voltage; four replica
+       fingers a stage
+     - power, rows ``ratio_cg``, ``ratio_boost``, ``ratio_cs``, ``ratio_sf``: all within -3.4 to
+       +1.5 % at the five corners (10 % allowed). Met.
+   * - R8
+     - mu cannot certify stability; a failed operating point is silent
+     - high
+     - kick bench (input 50 ohm, open, shorted; floating load); every bench's post step fails
+       an operating point that fell back to a transient (blunc/oplog.py)
+     - kick, locked row ``ring``: 4.9e-4 / 4.9e-4 / 4.8e-4 / 4.9e-4 / 3.7e-4 against 0.01; mu
+       1.86 worst (ss_hot). Fault ``boost_loop_rings`` (Lb ten times too large) must fail
+       ``ring``: the faults check of ``signoff run``. tests/test_oplog.py. Met.
+   * - R9
+     - the model cannot reach 0.5 dB as planned
+     - high
+     - block fits on the netlist that signoff simulates
+     - not built: the model bench and its row ``model_nf`` (pending ``model``,
+       ``blunc:spec:model_nf``).
+   * - R10
+     - NF counted the output loads' noise
+     - high
+     - source and loads noiseless in the deck; the source's noise enters as 4kT0Rs
+     - tests/test_extraction.py: matched 3 dB and 6 dB pads read their loss within 0.05 dB.
+       Met.
+   * - 2nd review, case 1
+     - a capacitance-only extraction hides the routes' resistance, and a narrow rfin looks
+       better
+     - high
+     - each route that the noise figure feels gets its resistance from the drawn geometry
+       (blunc/routes.py, tests/test_routes.py) as a noisy resistor outside the extracted core
+     - blocks/blunc_routes.spice (generated by ``make routes``; signoff's rebuilt check holds it
+       to the one just built): rfin 0.12, gnd 1.16, gnd_cs 0.30, n1 2.08, n3 1.42, vdd_bst 8.35,
+       vdd_cs 1.35, vdd_sf 5.48 ohm. Wires' noise term 0.024 / 0.016 / 0.014 at 3.1 / 5 / 7 GHz
+       (ss_hot, schematic). g3 (1.03 ohm) and d3 (2.48 ohm) lie inside the core and are not
+       simulated (pending ``wire_resistance_inner``).
+   * - F1
+     - no margin for extraction: 20 % more gate capacitance takes Sds21 to 4.96 dB and NF to
+       4.88 dB at ss_hot
+     - high
+     - margin on the schematic first; then the drawn core
+     - ``make growth`` (schematic, each RF device's gate capacitances +20 %, commit b14431d):
+       every binding row holds at ss_hot, ff_hot and ff_cold; S11 -9.99 / -10.43 / -9.74 dB,
+       Sds21 8.72 / 8.41 / 10.41 dB, NF 3.82 / 3.90 / 2.74 dB, p1db 0.18 / 0.16 / 0.20 dB. Plain
+       schematic, worst corner: Sds21 9.99 dB, NF 3.77 dB (ss_hot). On the extracted core
+       Sds21 5.64 / 4.57 / 4.48 / 6.39 / 6.17 dB and NF 3.80 / 4.72 / 4.81 / 3.15 / 3.23 dB: the
+       drawn core's wiring on d1's side takes more than the growth did (doc/failures.md, item
+       39). Not met on the extracted core (pending ``blunc:spec:sds21``, ``blunc:spec:nf``).
+   * - F2
+     - one replica finger sets each stage current; 13 of 30 samples below 6 dB at ss_hot
+     - high
+     - four replica fingers a stage at the device's density; 4u/8u mirror units
+     - power over 30 samples at tt: sigma/mean cg 0.025, boost 0.037, cs 0.040, sf 0.022 (0.04
+       wanted); row ``mm_power`` highest 17.66 mW (met). sp and noise over 30 samples at
+       ss_hot: rows ``mm_sds21`` lowest 4.41 dB and ``mm_nf`` highest 4.82 dB (not met: the
+       nominal figures already miss, F1).
+   * - F3
+     - d1 lags d3 and spends the noise margin at 7 GHz
+     - high
+     - the boost's pole raised, equal normalised responses sought; five attempts
+     - as R4; drain phase 33 to 38 deg at 7 GHz. Not met (doc/failures.md, item 27).
+   * - F4
+     - the bias loops are not shown to start or to be stable
+     - high
+     - the startup bench: supplies and iref ramped in 1 us, currents read at 20 us, then a
+       10 % step of iref
+     - startup, locked rows ``startup`` 2.34 / 3.04 / 1.53 / 1.73 / 3.43 % (at most 10) and
+       ``bias_overshoot`` 4.78 / 4.12 / 4.22 / 5.30 / 4.75 % (at most 25); tests/test_startup.py
+       (a known ramp, a known overshoot, a truncated file). Met.
+   * - F5
+     - the drawn core's route resistances vanish in a capacitance-only extraction
+     - high
+     - as the second review's case 1
+     - as that row. The planted layout fault ``thin_m3_source_return`` (gnd_cs drawn 0.3 um
+       wide) puts 24.1 ohm in M3's source return and fails ``ratio_cs`` (-55.4 % at tt, a
+       patched copy's power run). A narrow rfin, the review's example, was tried first and is no
+       catch: its shared part read 0.43 ohm, carried by the TopMetal1 bar.
+   * - F6
+     - the cascode in triode at ff devices, 1.08 V, 85 C, high resistors
+     - high
+     - a bleed into s3 that follows the supply, and q that rises with the supply; ff_hot kept as
+       the locked fifth corner
+     - every binding row at ff_hot: S11 -12.01 dB, Sds21 4.48 dB (not met, F1), NF 4.81 dB (not
+       met, F1), mu 1.91, p1db 0.115 dB; headroom 127.2 mV (met).
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran power, review_input, sf, sp and noise once on the extracted core of
+commit b14431d at four crossings that the five corners leave out. Power is bound at tt only, so
+its figures there are not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - crossing
+     - result
+   * - ss, 1.32 V, -20 C, resistors wcs (ss_cold_hv)
+     - S11, Sds21 (6.73 dB), NF (3.07 dB), headroom, ratios, k, C at x, follower gain held;
+       power 18.41 mW; balance rows and s11_wide miss as at the corners.
+   * - ss, 1.08 V, 85 C, resistors bcs (ss_hot_lowr)
+     - headroom 84.4 mV (M3), follower gain 0.428, Sds21 4.65 dB and NF 4.64 dB miss (pending
+       ``crossing_ss_hot_lowr``).
+   * - ff, 1.32 V, -20 C, resistors wcs (ff_cold_highr)
+     - every row held but the balance rows and s11_wide; power 18.53 mW.
+   * - tt, 1.08 V, 85 C (tt_hot_lv)
+     - follower gain 0.435, Sds21 4.48 dB and NF 4.74 dB miss (pending ``crossing_tt_hot_lv``).
+
+Planted faults
+--------------
+
+Each is a patch that signoff's faults check applies to a copy of the project, whose first lines
+say that it is a deliberate test bug; the two that touch the core rebuild its GDS, routes and LVS
+netlist in the copy.
+
+- ``m3_gate_on_bias`` (tests/faults/m3_gate_on_bias.patch): M3's gate wired to its bias line
+  instead of to Cb3, so M3 gets no signal. It must fail ``sds21_5g_low``: a patched copy read
+  Sds21 3.87 dB at 5 GHz at tt (at least 6). It replaces the first cut's ``open_m3_input``, whose
+  Cb3 plate tied to ground the layout script cannot draw, and whose row, ``nf``, already misses
+  at ss_hot and ff_hot without it.
+- ``thin_m3_source_return``: see F5; fails ``ratio_cs``.
+- ``boost_loop_rings``: see R8; fails ``ring``.

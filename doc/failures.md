@@ -146,3 +146,43 @@ bench at one corner, unless a line says otherwise.
     (about 2 % of current for M1, M2 and M3), and the replicas add about 4 % for four fingers:
     mm_i_cg 0.046, mm_i_boost 0.048, mm_i_cs 0.038, mm_i_sf 0.029 (30 samples at tt). Each
     drawn finger extracts as its own device, which averages the stage devices' share.
+
+## The drawn core
+
+Figures are from the extracted core (layout/blunc_core.py, `signoff extract`, capacitance
+only) with the route resistances of blocks/blunc_routes.spice, `signoff sim
+signoff/blunc.toml BENCH --corner CORNER`, one bench at one corner, unless a line says
+otherwise.
+
+38. **Sds21 at 5 GHz fell from 9 dB on the schematic to 2.0 dB on the first extracted core
+    at tt.** Cause: the first placement put each coupling MIM beside its device, so the RF
+    gate nets and the drains ran long routes with their capacitance to the substrate and to
+    each other. Fix: the coupling MIMs over their devices with the gate nets on via stacks
+    under them, the gate resistors turned under their MIMs, the cascode over M3, the
+    followers side by side (layout/floorplan.py): 8.0 dB at 5 GHz at tt.
+39. **Sds21 at 7 GHz stays under 6 dB on the extracted core (row sds21), and NF over 4.5 dB
+    at ss_hot and ff_hot (row nf).** The plain schematic holds both with margin at its worst
+    corner (Sds21 9.99 dB at ss_hot, NF 3.77 dB at ss_hot; `signoff sim ... --schematic` on
+    commit b14431d); the extracted core reads 4.57 dB and 4.72 dB at ss_hot. Cause: the
+    wiring capacitance of the drawn core on d1's side. With every wiring capacitor deleted from
+    the extracted netlist (a copy of the review_input run at tt), v(d1)/v(x) at 5 GHz comes back
+    from 5.07 to 8.06 and C at x from 480 to 262 fF; deleting only d1's 30 fF gives 6.22, only
+    the follower gate gp's 33 fF 5.95, only g1's 21 fF 5.61, only rfin's 62 fF 5.38. R1 with
+    L1's peaking is steep in C_d1 near 5 GHz, so 60 to 80 fF more on d1 (through Csf) costs a
+    third of v(d1), and M1's noise is left uncancelled at 7 GHz.
+    Attempts after item 38, each judged by sp runs on the extracted core: (1) R1 250 to 200 ohm
+    with R3 86 to 69 ohm (the balance k*gm3*R3 = R1/Rs kept), R1*C_d1 a fifth shorter; (2) L1,
+    L3 and L0 retuned; a later sweep at ss_hot on this commit's extracted core (L1 3 to 8 nH, L3
+    2 and 3 nH) gave at best Sds21 4.88 dB with L1 5 nH and L3 3 nH, but NF 4.94 dB there,
+    against 4.57 dB and 4.72 dB with L1 8 nH; (3) 80 um followers for 100 um, less capacitance
+    on d1 (the follower gain falls to 0.43 at ss_hot, row follower_gain); (4) M1 at 18 fingers
+    for 15, with L3 at 3 nH; (5) Cb3 55 x 54, 57 x 56 and 58 x 57 um (k at ff_cold 0.846, 0.854,
+    0.858; Sds21 at tt 5.71, 5.64, 5.60 dB): k against C at x. The figures of attempts 1, 3 and 4
+    alone were not kept. Not met: the rows stay pending with the worst corner's figure. What
+    is left is the layout of d1's side: d1, gp and g1 drawn with less capacitance (shorter
+    routes from M1's drain and R1 to the Csf plate, the Csf bottom plate and the follower gates'
+    straps away from the ground tracks), or the Csf made smaller so that its bottom plate adds
+    less.
+40. **The crossings bench named a bench, bias, that had been folded into power.** The
+    crossings run stopped at each crossing's bias step. Fix: benches/crossings.py runs power,
+    review_input, sf, sp and noise.
