@@ -181,7 +181,9 @@ Planted faults
 
 Each is a patch that signoff's faults check applies to a copy of the project, whose first lines
 say that it is a deliberate test bug; the two that touch the core rebuild its GDS, routes and LVS
-netlist in the copy.
+netlist in the copy. In the CI run of commit 0844111 (``.ci/run`` on a clean clone, 1124 s for
+make test and make signoff) the faults check passed 3 of 3: each fault turned its row from pass
+to fail.
 
 - ``m3_gate_on_bias`` (tests/faults/m3_gate_on_bias.patch): M3's gate wired to its bias line
   instead of to Cb3, so M3 gets no signal. It must fail ``sds21_5g_low``: a patched copy read

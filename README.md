@@ -99,7 +99,7 @@ Currents at tt (power): M1 0.744 mA, M2 1.181 mA, M3 6.446 mA, follower pair 4.7
 
 ![blunc_core](doc/blunc_core.png)
 
-The drawn core, 190.5 x 254.6 um, from build/layout/blunc_core.gds (`make layout`; the picture
+The drawn core, 190.5 x 256.6 um, from build/layout/blunc_core.gds (`make layout`; the picture
 by `make layout-png`). Its rules, route resistances and checks: doc/layout.md.
 
 ## Pins and operating conditions

@@ -10,7 +10,7 @@ script has grown to about 1500 lines, longer than the short script that was plan
 the router, the via stacks of the local nets and the route-resistance networks as well as the
 placement.
 
-The cell is 190.5 um by 254.6 um (48,500 um2, read from the GDS). The picture,
+The cell is 190.5 um by 256.6 um (48,889 um2, read from the GDS of commit b14431d). The picture,
 doc/blunc_core.png, is drawn from the GDS by layout/png.py (`make layout-png`).
 
 ![blunc_core](blunc_core.png)
