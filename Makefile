@@ -71,4 +71,4 @@ routes: build/layout/blunc_routes.spice
 	cp $< blocks/blunc_routes.spice
 
 layout-png: build/layout/blunc_core.gds
-	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/blunc_core.png --size 900
+	$(or $(PYTHON_EXE),python3) layout/png.py $< doc/blunc_core.png --size 640
