@@ -11,7 +11,9 @@ layout/blunc_core.py, capacitance-only extraction, with the generated route resi
 blocks/blunc_routes.spice), one `signoff sim signoff/blunc.toml BENCH --corner CORNER` for each
 bench and corner on commit b14431d, listed as tt / ss_hot / ff_hot / ff_cold / ss_cold.
 "Schematic" marks a run with `--schematic` (the hand-written blocks, no wiring). The per-device
-noise terms come only from the schematic: the extracted netlist renumbers the devices, so the
+noise terms (R2, R3, second review) come from one `signoff sim signoff/blunc.toml noise --corner
+ss_hot --schematic` on commit b14431d, read with `python3 -m blunc.post noise --terms`, and only
+from the schematic: the extracted netlist renumbers the devices, so the
 noise bench's grouping by name cannot split it.
 
 .. list-table::
@@ -141,8 +143,8 @@ noise bench's grouping by name cannot split it.
      - high
      - as the second review's case 1
      - as that row. The planted layout fault ``thin_m3_source_return`` (gnd_cs drawn 0.3 um
-       wide) puts 24.1 ohm in M3's source return and fails ``ratio_cs`` (-55.4 % at tt, a
-       patched copy's power run). A narrow rfin, the review's example, was tried first and is no
+       wide) puts 24.1 ohm in M3's source return and fails ``ratio_cs`` (-55.4 % at tt, extracted core, the power run of
+       a patched copy of commit a5e5f03). A narrow rfin, the review's example, was tried first and is no
        catch: its shared part read 0.43 ohm, carried by the TopMetal1 bar.
    * - F6
      - the cascode in triode at ff devices, 1.08 V, 85 C, high resistors
@@ -187,7 +189,8 @@ to fail.
 
 - ``m3_gate_on_bias`` (tests/faults/m3_gate_on_bias.patch): M3's gate wired to its bias line
   instead of to Cb3, so M3 gets no signal. It must fail ``sds21_5g_low``: a patched copy read
-  Sds21 3.87 dB at 5 GHz at tt (at least 6). It replaces the first cut's ``open_m3_input``, whose
+  Sds21 3.87 dB at 5 GHz at tt (at least 6; extracted core, the sp run of a patched copy of commit
+  a5e5f03, Cb3 then 55 x 54 um). It replaces the first cut's ``open_m3_input``, whose
   Cb3 plate tied to ground the layout script cannot draw, and whose row, ``nf``, already misses
   at ss_hot and ff_hot without it.
 - ``thin_m3_source_return``: see F5; fails ``ratio_cs``.

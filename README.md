@@ -107,7 +107,7 @@ by `make layout-png`). Its rules, route resistances and checks: doc/layout.md.
 | pin | what |
 |---|---|
 | rfin | 50 ohm single-ended input, at 0 V DC through L0 |
-| outp, outn | differential output, source followers into 2 x 50 ohm, at 0.32 to 0.63 V DC |
+| outp, outn | differential output, source followers into 2 x 50 ohm, at 0.32 to 0.63 V DC over the corners (power bench, extracted core, commit b14431d) |
 | iref | reference current in, 50 uA from the supply (drawn by the bias network) |
 | vdd_cg, vdd_bst, vdd_cs, vdd_sf, vdd_bias | supplies of the common-gate, boost, cancelling, follower stages and the bias network, 1.08 to 1.32 V |
 | gnd | ground; inside the macro M3's source returns on its own route (gnd_cs) to it |

@@ -79,6 +79,6 @@ of signoff/blunc.toml simulates comes from the same GDS.
 
 A planted layout fault, tests/faults/thin_m3_source_return.patch, draws gnd_cs with 0.3 um
 tracks and trunks: its route resistance reads 24.1 ohm and the row ratio_cs fails
-(M3's current -55.4 % against its ratio of iref at tt, `signoff sim signoff/blunc.toml power
---corner tt` on a patched copy). A narrow rfin route was tried first and is no catch: with rfin's
-tracks and trunks at 0.3 um its shared part read 0.43 ohm, since the TopMetal1 bar carries it.
+(M3's current -55.4 % against its ratio of iref at tt, extracted core, `signoff sim signoff/blunc.toml power
+--corner tt` on a patched copy of commit a5e5f03, Cb3 then 55 x 54 um). A narrow rfin route was tried first and is no catch: with rfin's
+tracks and trunks at 0.3 um its shared part read 0.43 ohm (blunc.routes on a patched copy's GDS before commit b14431d), since the TopMetal1 bar carries it.
