@@ -155,8 +155,8 @@ signoff/blunc.toml BENCH --corner CORNER`, one bench at one corner, unless a lin
 otherwise.
 
 38. **Sds21 at 5 GHz fell from 9.17 dB on the schematic (signoff run on commit 11235fa) to
-    2.0 dB on the first extracted core at tt (sp, on the layout before commit 50f88c6).** Cause: the first placement put each coupling MIM beside its device, so the RF
-    gate nets and the drains ran long routes with their capacitance to the substrate and to
+    2.0 dB on the first extracted core at tt (sp, on the layout before commit 50f88c6).** Cause: the first placement put each
+    coupling MIM beside its device, so the RF gate nets and the drains ran long routes with their capacitance to the substrate and to
     each other. Fix: the coupling MIMs over their devices with the gate nets on via stacks
     under them, the gate resistors turned under their MIMs, the cascode over M3, the
     followers side by side (layout/floorplan.py): 8.0 dB at 5 GHz at tt (sp, extracted, commit
