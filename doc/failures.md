@@ -154,13 +154,13 @@ only) with the route resistances of blocks/blunc_routes.spice, `signoff sim
 signoff/blunc.toml BENCH --corner CORNER`, one bench at one corner, unless a line says
 otherwise.
 
-38. **Sds21 at 5 GHz fell from 9.17 dB on the schematic (signoff run on commit 11235fa) to
-    2.0 dB on the first extracted core at tt (sp, on the layout before commit 50f88c6).** Cause: the first placement put each
-    coupling MIM beside its device, so the RF gate nets and the drains ran long routes with their capacitance to the substrate and to
-    each other. Fix: the coupling MIMs over their devices with the gate nets on via stacks
-    under them, the gate resistors turned under their MIMs, the cascode over M3, the
-    followers side by side (layout/floorplan.py): 8.0 dB at 5 GHz at tt (sp, extracted, commit
-    50f88c6).
+38. **Sds21 at 5 GHz fell from 9.17 dB on the schematic (signoff run on commit 11235fa) to 2.0
+    dB on the first extracted core at tt (sp, on the layout before commit 50f88c6).** Cause:
+    the first placement put each coupling MIM beside its device, so the RF gate nets and the
+    drains ran long routes with their capacitance to the substrate and to each other. Fix: the
+    coupling MIMs over their devices with the gate nets on via stacks under them, the gate
+    resistors turned under their MIMs, the cascode over M3, the followers side by side
+    (layout/floorplan.py): 8.0 dB at 5 GHz at tt (sp, extracted, commit 50f88c6).
 39. **Sds21 at 7 GHz stays under 6 dB on the extracted core (row sds21), and NF over 4.5 dB
     at ss_hot and ff_hot (row nf).** The plain schematic holds both with margin at its worst
     corner (Sds21 9.99 dB at ss_hot, NF 3.77 dB at ss_hot; `signoff sim ... --schematic` on
