@@ -8,8 +8,9 @@ outside the drawn core (the inductors, the route resistances, the macro), so tha
 block simulations see the same circuit as the sign-off benches.
 
 run() writes DECK.sp into the folder, runs ngspice there in batch mode and returns its output.
-It raises SimulationError when ngspice exits non-zero, prints an error, or leaves out a value
-that the deck was asked to print: a simulation that fails never yields a figure.
+It raises SimulationError when ngspice exits non-zero, prints an error, reaches its operating
+point other than on its own (blunc.oplog), or leaves out a value that the deck was asked to
+print: a simulation that fails never yields a figure.
 """
 
 from __future__ import annotations
@@ -20,13 +21,15 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from blunc import oplog
+
 __all__ = ["SimulationError", "Setup", "setup_from_env", "run", "values"]
 
 # Lines of an ngspice log that make its results worthless.
 _ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error"
     r"|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter"
-    r"|Unable to open input file|singular matrix|^Too (few|many) parameters for subcircuit",
+    r"|Unable to open input file|^Too (few|many) parameters for subcircuit",
     re.M | re.I,
 )
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -90,6 +93,10 @@ def run(setup: Setup, name: str, deck: str, wanted=(), minutes: float = 20) -> s
     log.write_text(text)
     if done.returncode != 0:
         raise SimulationError(f"ngspice stopped with code {done.returncode} on {path}; see {log}")
+    try:
+        oplog.check(text, str(log))
+    except oplog.OpLogError as error:
+        raise SimulationError(f"{path}: the operating point did not converge on its own: {error}") from None
     bad = _ERROR.search(text)
     if bad:
         line = text[text.rfind("\n", 0, bad.start()) + 1:].split("\n", 1)[0].strip()
