@@ -55,6 +55,10 @@ The devices are taken with the W, L and fingers of their blocks in blocks/, each
 voltages of the macro's operating point, its drain and gate held by 0 V sources that read i_d and
 i_g; gm = Re(i_d/v_g) from .ac. The resistors' values at the corner come from the same deck.
 
+The routes with both ends inside the core (g3, d3 and M1's own branch of rfin), which the
+capacitance-only extraction leaves out of every bench, are carried beside the sum (inner_terms):
+f_inner_* and nf_5g_model_inner_db, the model's NF with them.
+
 The bench also gathers the macro's own .noise, device by device, into the same terms (sim_f_*): the
 model against the simulation term by term (design review R9).
 
@@ -208,6 +212,25 @@ def terms(p: Fitted) -> dict[str, float]:
     return out
 
 
+def inner_terms(p: Fitted, zd3: complex) -> dict[str, float]:
+    """The routes inside the core that the extracted netlist leaves out (capacitance only), as
+    terms beside the sum, not in it: the sign-off benches don't see them either.
+
+        g3       Cb3's plate to M3's gates, a voltage in series with M3's gate: 4 k T r gm3^2 into s3
+        d3       R3 to the cascode's drains, a voltage in series with d3: 4 k T r |T(d3)/Zd3|^2 (an
+                 upper bound: where Csf taps R3's end the followers don't see it)
+        rfin_m1  M1's own branch of rfin, a voltage at M1's source: 4 k T r gm1^2 |T(d1) - T(x)|^2,
+                 cancelled as M1's noise is"""
+    kt = 4 * BOLTZMANN * p.temp_k
+    d = 4 * BOLTZMANN * T0 * p.rs * abs(p.ts) ** 2
+    t = p.t
+    return {
+        "g3": kt * p.route["g3"] * p.gm["m3"] ** 2 * abs(t["s3"]) ** 2 / d,
+        "d3": kt * p.route["d3"] * abs(t["d3"] / zd3) ** 2 / d,
+        "rfin_m1": kt * p.route["rfin_m1"] * p.gm["m1"] ** 2 * abs(t["d1"] - t["x"]) ** 2 / d,
+    }
+
+
 # ---------------------------------------------------------------- the block simulations
 
 # The macro's nets that the model reads, as the bench's decks name them (Xdut is blunc).
@@ -243,6 +266,7 @@ RESISTORS = {"r1": ("blunc_cg.spice", "XR1"), "r2": ("blunc_boost.spice", "XR2")
              "rg3": ("blunc_cs.spice", "XRg3"), "rgf": ("blunc_sf.spice", "XRGP"), "rb": ("blunc_sf.spice", "XRBP")}
 ROUTES = {"rfin": "Rrfin", "gnd": "Rgnd", "gnd_cs": "Rgnd_cs", "n1": "Rn1", "n3": "Rn3", "vdd_bst": "Rvdd_bst"}
 INDUCTORS = {"l0": "XL0", "l1": "XL1", "l3": "XL3"}
+INNER = ("g3", "d3", "rfin_m1")  # routes inside the core (blunc.routes.INNER), not simulated
 
 
 def _instance(root: Path, block: str, name: str) -> list[str]:
@@ -275,6 +299,11 @@ def _macro_values(root: Path) -> tuple[dict, dict]:
         if not match:
             raise ModelError(f"blocks/blunc_routes.spice has no {name}")
         route[key] = _number(match[1])
+    for name in INNER:
+        match = re.search(rf"(?im)^\*\s*inner\s+{name}\s+(\S+)\s+ohm", routes_text)
+        if not match:
+            raise ModelError(f"blocks/blunc_routes.spice gives no inner route {name} (make routes writes it)")
+        route[name] = _number(match[1])
     macro = (root / "blocks" / "blunc.spice").read_text()
     l = {}
     for key, name in INDUCTORS.items():
@@ -478,6 +507,9 @@ def measure(setup: Setup) -> tuple[dict[str, float], dict[str, float], Fitted]:
         "cd3_ff": 1e15 * (1 / z["d3"]).imag / w,
         "m1group_5g": parts["m1"] + parts["m1_gate"],
     }
+    inner = inner_terms(p, z["d3"])
+    figures.update({f"f_inner_{name}": value for name, value in inner.items()})
+    figures["nf_5g_model_inner_db"] = nf_db({**parts, **{f"inner_{k}": v for k, v in inner.items()}})
     for name in DEVICES:
         figures[f"gm_{name}_ms"] = 1e3 * gm[name]
         figures[f"gamma_{name}"] = noise[name].s_d / (4 * BOLTZMANN * temp_k * gm[name])

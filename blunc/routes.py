@@ -45,6 +45,14 @@ ROUTES = {
     "vdd_cs": ("port", ["Xcs_XB*"]),
     "vdd_sf": ("port", ["Xsf_XMF?"]),
 }
+# Routes with both ends inside the core, which a capacitance-only extraction can't split out to
+# a macro pin: name: (net of the report, where its current enters, [devices it feeds], [devices
+# whose shared part is taken off]). The model (blunc.model) carries their noise; the benches don't.
+INNER = {
+    "g3": ("g3", "Xcs_XCb3", ["Xcs_XM3"], []),  # Cb3's plate to M3's gates
+    "d3": ("d3", "Xcs_XR3", ["Xcs_XM3c"], []),  # R3 to the cascode's drains
+    "rfin_m1": ("rfin", "port", ["Xcg_XM1"], ["Xcg_XM1", "Xcs_XCb3", "Xboost_XCb2"]),  # M1's own branch
+}
 # macro net: (core pin, [nets of the report whose worst R it carries])
 PINS = {
     "rfin": ("rfin_c", ["rfin"]),
@@ -139,7 +147,17 @@ def net_ohm(report: dict, net: str, routes: dict = ROUTES) -> float:
     return resistance(found["network"], devices, net, source)
 
 
-def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES) -> str:
+def inner_ohm(report: dict, name: str, inner: dict = INNER) -> float:
+    """R of a route inside the core: from its source to its devices, less the part shared."""
+    net, source, devices, shared = inner[name]
+    found = (report.get("nets") or {}).get(net)
+    if not found or "network" not in found:
+        raise RouteError(f"the report has no network for the net {net}")
+    ohm = resistance(found["network"], devices, name, source)
+    return ohm - resistance(found["network"], shared, name, source) if shared else ohm
+
+
+def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES, inner: dict = INNER) -> str:
     """The subcircuit blunc_routes: one noisy resistor a route, macro pin to core pin."""
     ports = " ".join(f"{pin} {core}" for pin, (core, _) in pins.items())
     lines = [
@@ -154,6 +172,14 @@ def spice(report: dict, source: str, pins: dict = PINS, routes: dict = ROUTES) -
         note = "; ".join(f"{net} to {', '.join(routes[net][1])}" for net, _ in parts)
         lines.append(f"R{pin} {pin} {core} {max(total, 1e-3):.4g}  $ {note}")
     lines.append(".ends blunc_routes")
+    if inner:
+        lines.append("* Inside the core, not simulated (both ends in the extracted core); blunc.model carries them:")
+        for name, (net, start, devices, shared) in inner.items():
+            if "network" not in ((report.get("nets") or {}).get(net) or {}):  # a route not drawn
+                lines.append(f"* inner {name} none  $ {net}: the report has no network for it")
+                continue
+            less = f", less the part shared with {', '.join(shared)}" if shared else ""
+            lines.append(f"* inner {name} {inner_ohm(report, name, inner):.4g} ohm  $ {net}: {start} to {', '.join(devices)}{less}")
     return "\n".join(lines) + "\n"
 
 

@@ -187,3 +187,43 @@ otherwise.
 40. **The crossings bench named a bench, bias, that had been folded into power.** The
     crossings run stopped at each crossing's bias step. Fix: benches/crossings.py runs power,
     review_input, sf, sp and noise.
+41. **Attempt 6 on d1's side (layout) gained 0.15 dB of Sds21 and lost 0.02 dB of NF.** vdd_sf's
+    trunk moved between the two Csf (its Metal3 track had run under Csf+'s gate plate, 7.4 fF on
+    gp against 2.8 fF on gn), vb_cas's second trunk removed, d1's track and trunk narrowed to 0.5
+    and 0.6 um: gp 33.4 to 29.4 fF, d1 30.2 to 29.2 fF, g1 21.2 to 21.1 fF; Sds21 at ss_hot 4.57
+    to 4.72 dB, at tt 5.64 to 5.79 dB; NF at ss_hot 4.72 to 4.74 dB (sp and noise runs on the
+    extracted core of a scratch branch, not merged: the gain is within the rows' miss and NF
+    moved the wrong way). Cause of what is left, from extracting the nets of a cut copy of the
+    GDS piece by piece: most of the capacitance on d1, gp and g1 is the devices' own geometry,
+    not routing. On d1 (29 fF): M1's drain stripes 8 to 9 fF (6 of it to rfin), Csf+'s top
+    plate 7.6 fF, R1's head 2.9 fF, the route 9 fF. On gp (29 fF): the Csf bottom plate to the
+    substrate 14 fF. On g1 (21 fF): Cg1's plate 15 fF. Layout alone can't take back the 1.3 dB
+    of Sds21 and 0.24 dB of NF that ss_hot misses; what is left is a change of devices (M1's
+    stripe geometry, a smaller Csf), which attempts 1, 3, 4 and 5 of item 39 tried. The rows
+    sds21, nf, mm_sds21 and mm_nf are recorded as out of reach (doc/attempts/).
+
+## The model
+
+42. **The model's NF read 0.72 dB under the extracted macro's at tt** once each device carried
+    its gate noise. Causes: the noise fit S0 + S2 f^2 ran least squares on columns 1 and f^2
+    (1e19 in Hz^2), which lost a flat density (S_d 9.9e-23 for 1.12e-22), and ngspice's echo
+    gave six digits, too few for the cross density of drain and gate noise (a difference of
+    the third digit of a 0.1 % part). Fixes: both columns scaled near 1 before the fit (test
+    test_fit_of_a_flat_density_at_ghz_keeps_its_value), and print at ten digits. The
+    correlation then reads 0.39 to 0.43 at every device, as the PSP model's induced gate noise
+    is known to.
+43. **With drain noise alone the model's M3 term was 35 % high and M1's 40 % low** (0.341 and
+    0.044 against the macro's own 0.253 and 0.073, extracted core at tt), though the sum agreed
+    within 0.06 dB at every corner by luck of the signs. Cause: M3's and M1's induced gate
+    noise, correlated with their drain noise, reaches the output through their gates' finite
+    impedance (Cb3 to x, the boost at g1) and partly cancels the drain noise there. Fix: each
+    device as a noisy two-port (S_d, S_g and the cross density S_dg from its block's .noise)
+    and the transfers of every node from probe currents; every term now agrees with the
+    macro's own device-by-device .noise within a few per cent, R1's once n1 was probed too
+    (R1's noise current is shunted by n1's wiring capacitance: 0.146 against 0.129 before).
+44. **The planted slip 'R3 20 % off balance' is caught by headroom, not by a noise row.** At 5
+    GHz L3 resonates with d3's capacitance near 4.3 GHz, so a longer R3 lowers the resonance's
+    Q and barely moves v(d3) there (|H3| 6.38 to 5.83 at tt); the model's M1-group term grows
+    (0.22 to 0.29 at ss_hot) but the 90 mV more across R3 takes the cascode's headroom first
+    (55 to 72 mV against 100). The M1-group term itself is over the 0.2 that design review R3
+    budgets, 0.22 and 0.23 at ss_hot and ff_hot at 5 GHz (signoff/pending, m1group_edges).
