@@ -227,3 +227,16 @@ otherwise.
     (0.22 to 0.29 at ss_hot) but the 90 mV more across R3 takes the cascode's headroom first
     (55 to 72 mV against 100). The M1-group term itself is over the 0.2 that design review R3
     budgets, 0.22 and 0.23 at ss_hot and ff_hot at 5 GHz (signoff/pending, m1group_edges).
+45. **The planted model bug 'M1's residual term dropped' is too small for row model_nf.** The
+    term is F_m1 at 5 GHz, 0.05 to 0.13 of F at the five corners on the extracted core (model
+    bench): leaving it out moves the model's NF by 0.1 to 0.2 dB, under the locked row's 0.5 dB.
+    M1's noise cancels well at 5 GHz (residual e 0.39 to 0.44); the term grows at the band
+    edges, where the model is not judged. The fault stays planted, as a listed miss in
+    signoff/pending.
+46. **No bench simulates the core's ground route.** ngspice takes every node named gnd for its
+    ground, a subcircuit's pin of that name too: inside blunc_core and each block, gnd is node 0
+    whatever the pin is wired to, so Rgnd (1.155 ohm, gnd to gnd_c) in blunc_routes hangs from a
+    node that nothing else reaches (v(xdut.gnd_c) is 0; a three-line deck shows the rule). The
+    route is M2's source return and the sinks' (common-mode at the outputs). Stand-in: the model
+    carries its noise beside its sum (f_inner_gnd, under 0.001 of F). Fix, not made: a ground
+    pin of another name through the blocks, the layout's labels, the routes and LVS.
