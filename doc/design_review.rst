@@ -85,9 +85,16 @@ noise bench's grouping by name cannot split it.
    * - R9
      - the model cannot reach 0.5 dB as planned
      - high
-     - block fits on the netlist that signoff simulates
-     - not built: the model bench and its row ``model_nf`` (pending ``model``,
-       ``blunc:spec:model_nf``).
+     - block fits on the netlist that signoff simulates: each device's drain and gate noise and
+       their cross density from its block's own .noise at the macro's bias; transfers of every
+       node from probe currents on the extracted macro at 5 GHz (the drains' complex responses
+       and the nodes' impedances in them); R1's and R3's far ends probed
+     - model bench, row ``model_nf``: 0.0035 / 0.0005 / 0.0022 / 0.0012 / 0.0044 dB (at most
+       0.5; signoff run on commit 71dae12, extracted core). Term by term against the macro's own
+       .noise, grouped by the same terms, within 4 % at tt but the bleed (11 %) and the input
+       route (doc/datasheet.md).
+       Met. With drain noise alone the sum agreed too, but M3's term read 35 % high and M1's
+       40 % low (doc/failures.md, item 43).
    * - R10
      - NF counted the output loads' noise
      - high
@@ -183,9 +190,8 @@ Planted faults
 
 Each is a patch that signoff's faults check applies to a copy of the project, whose first lines
 say that it is a deliberate test bug; the two that touch the core rebuild its GDS, routes and LVS
-netlist in the copy. In the CI run of commit 0844111 (``.ci/run`` on a clean clone, 1124 s for
-make test and make signoff) the faults check passed 3 of 3: each fault turned its row from pass
-to fail.
+netlist in the copy. In the signoff run on commit 71dae12 the faults check passed 4 of 5: each
+fault but the model's turned its row from pass to fail.
 
 - ``m3_gate_on_bias`` (tests/faults/m3_gate_on_bias.patch): M3's gate wired to its bias line
   instead of to Cb3, so M3 gets no signal. It must fail ``sds21_5g_low``: a patched copy read
@@ -195,3 +201,11 @@ to fail.
   at ss_hot and ff_hot without it.
 - ``thin_m3_source_return``: see F5; fails ``ratio_cs``.
 - ``boost_loop_rings``: see R8; fails ``ring``.
+- ``r3_off_balance``: R3 drawn 20 % long (82 against 70 ohm at tt), off the balance
+  k*gm3*R3 = R1/Rs. It moves the model: the M1-group term at 5 GHz 0.22 to 0.29 at ss_hot and
+  0.23 to 0.29 at ff_hot (model bench on a patched copy). It must fail ``headroom``: the extra
+  drop across R3 leaves the cascode 55 to 72 mV beyond Vdsat at ss_cold, ss_hot and ff_hot
+  (power bench on the copy; at least 100). Caught in that run.
+- ``model_drops_m1_residual``: the model without M1's residual term. Aimed at ``model_nf``, which
+  does not catch it: F_m1 is 0.05 to 0.11 at 5 GHz, 0.1 to 0.2 dB of NF, under the row's 0.5 dB
+  (doc/failures.md, item 45). A listed miss in signoff/pending.

@@ -46,12 +46,14 @@ the two drains while the common-gate device's channel noise appears in phase and
 
 Every figure below is from the **extracted core** (blunc_core drawn by layout/blunc_core.py and
 extracted by `signoff extract`, capacitance only, with the route resistances of
-blocks/blunc_routes.spice and the inductors as blunc_ind with Q = 8), made by `signoff sim
-signoff/blunc.toml BENCH --corner CORNER` on commit b14431d, one bench at one corner, without
-mismatch unless a row says so. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot
-(ff, 1.08 V, 85 C, resistors and capacitors wcs), ff_cold (1.32 V, -20 C), ss_cold (1.08 V,
--20 C). Margin is the worst corner's distance from the limit, negative where it misses. What
-misses is listed in `signoff/pending`; the causes and attempts are in doc/failures.md (item 39).
+blocks/blunc_routes.spice and the inductors as blunc_ind with Q = 8), from the sign-off run
+`signoff run signoff/blunc.toml` on commit 71dae12 (build/signoff/blunc), without mismatch
+unless a row says so; the model's rows are the model bench's of that run. Corners: tt (1.2 V,
+27 C), ss_hot (1.08 V, 85 C), ff_hot (ff, 1.08 V, 85 C, resistors and capacitors wcs), ff_cold
+(1.32 V, -20 C), ss_cold (1.08 V, -20 C). Margin is the worst corner's distance from the limit,
+negative where it misses. What misses is listed in `signoff/pending`; the causes and attempts
+are in doc/failures.md (items 27, 39 and 41) and doc/attempts/. The datasheet
+(doc/datasheet.md) has the same table with its plots, the mismatch spreads and the model.
 
 | figure (bench) | limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | margin | met |
 |---|---|---|---|---|---|---|---|---|
@@ -67,6 +69,9 @@ misses is listed in `signoff/pending`; the causes and attempts are in doc/failur
 | ring ratio after kicks (kick) | at most 0.01 | 4.9e-4 | 4.9e-4 | 4.8e-4 | 4.9e-4 | 3.7e-4 | 0.0095 | yes |
 | stage currents 20 us after the ramp, worst error, % (startup) | at most 10 | 2.34 | 3.04 | 1.53 | 1.73 | 3.43 | 6.6 % | yes |
 | bias lines' overshoot after a 10 % step, % (startup) | at most 25 | 4.78 | 4.12 | 4.22 | 5.30 | 4.75 | 19.7 % | yes |
+| model NF minus extracted NF at 5 GHz, dB (model) | at most 0.5 | 0.0035 | 0.0005 | 0.0022 | 0.0012 | 0.0044 | 0.496 dB | yes |
+| two-tone IIP3 at 6 GHz, dBm (model, stretch) | at least -10 | -3.11 | -2.90 | -2.38 | -3.37 | -3.99 | 6.0 dB | yes |
+| SFDR in 500 MHz, dB (model, printed) | - | 54.06 | 53.73 | 54.06 | 54.23 | 53.77 | - | - |
 | S11 to 10.6 GHz, dB (sp, stretch) | at most -8 | -5.71 | -5.43 | -5.43 | -5.88 | -6.07 | -2.57 dB | no (printed) |
 | least Vds - Vdsat of the RF devices and sinks, mV (power, own row) | at least 100 | 155.5 | 111.5 | 127.2 | 169.7 | 103.7 | 3.7 mV | yes |
 | stage currents against their ratios of iref, % (power, own rows) | within 10 | -2.3 to -0.8 | -3.0 to -1.9 | -1.2 to +1.5 | -1.7 to -0.5 | -3.4 to -1.6 | 6.6 % | yes |
@@ -78,15 +83,14 @@ misses is listed in `signoff/pending`; the causes and attempts are in doc/failur
 
 Power is bound at tt only; the other corners' figures are in brackets.
 
-Under mismatch (30 fixed samples; `signoff sim` of sp and noise at ss_hot and of sp and power at
-tt, same commit): Sds21's lowest sample 4.41 dB at ss_hot (row mm_sds21, at least 6: no) and
+Under mismatch (30 fixed samples, same run): Sds21's lowest sample 4.41 dB at ss_hot (row mm_sds21, at least 6: no) and
 5.43 dB at tt; NF's highest sample 4.82 dB at ss_hot (row mm_nf, at most 4.5: no); power's
 highest sample 17.66 mW at tt (row mm_power: yes). Gain imbalance at 5 GHz -2.74 dB and phase
 imbalance -38.3 deg (mean minus 3 sigma, tt). Stage current spreads (sigma/mean at tt): cg
 0.025, boost 0.037, cs 0.040, sf 0.022 (0.04 wanted; spreads of 30 samples move by about
 13 %, and another run of the same design read cg 0.046).
 
-On the plain schematic (`--schematic`, same commit) the worst corner holds Sds21 9.99 dB
+On the plain schematic (`signoff sim ... --schematic`, commit b14431d, the same design) the worst corner holds Sds21 9.99 dB
 (ss_hot) and NF 3.77 dB (ss_hot); with 20 % more gate capacitance at every RF device (`make
 growth`) every binding row holds at ss_hot, ff_hot and ff_cold (doc/design_review.rst, F1).
 The loss between schematic and extracted core is the drawn core's wiring capacitance on d1's
@@ -94,6 +98,21 @@ side (doc/failures.md, item 39).
 
 Currents at tt (power): M1 0.744 mA, M2 1.181 mA, M3 6.446 mA, follower pair 4.735 mA, bias
 0.805 mA, reference 0.050 mA.
+
+The transistor-level two-tone transient at tt (`make twotone`, extracted core, the bench of
+commit 14267d1 on the same design) reads IIP3 -4.42 dBm, 1.3 dB under the model's -3.11 dBm
+(doc/datasheet.md).
+
+## Views
+
+| view | what | how to make it |
+|---|---|---|
+| schematic | blocks/*.spice, one hand-written block a file; blocks/blunc.spice the macro | written by hand; `make build/lvs/blunc_core.spice` joins the core's blocks |
+| layout | build/layout/blunc_core.gds, picture doc/blunc_core.png | `make layout`, `make layout-png` |
+| extracted netlist | build/signoff/blunc/netlists/blunc_core.spice (capacitance only) | `make signoff` or `make sim` |
+| model | blunc/model.py (noise at 5 GHz), blunc/linearity.py (IIP3, SFDR) | `signoff sim signoff/blunc.toml model --corner tt` |
+| Touchstone | build/touchstone/blunc_CORNER.s3p, 3 ports (rfin, outp, outn), 0.1 to 20 GHz, extracted | `make touchstone` |
+| datasheet | doc/datasheet.md; its plots doc/s11.png, sds21.png, nf.png, balance.png | `make plots PLOT_LABEL="..."` after `make signoff` |
 
 ## Layout
 
@@ -128,8 +147,9 @@ Two commands, each installing the Python packages it needs (`requirements.txt`) 
   elements from `tests/cases/`.
 
 While designing, one bench at one corner: `make sim BENCH=noise CORNER=tt`. Once, outside CI:
-`make growth` (the schematic with 20 % more gate capacitance at the RF devices) and `make
-crossings` (the crossings of the ranges that the five corners leave out).
+`make growth` (the schematic with 20 % more gate capacitance at the RF devices), `make
+crossings` (the crossings of the ranges that the five corners leave out) and `make twotone`
+(the two-tone transient that checks the model's IIP3).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),
 ngspice 45, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line `SIGNOFF PASS`
@@ -143,9 +163,12 @@ the rows above that miss.
 - `benches/`: plain ngspice decks; `fixture.inc` feeds the supplies and the reference current;
   `growth.py` and `crossings.py`, the runs outside CI.
 - `blunc/`: the product code that turns raw files into figures (`python3 -m blunc.post BENCH`,
-  the noise bench's per-device terms included) and the route resistances (`blunc.routes`).
+  the noise bench's per-device terms included), the route resistances (`blunc.routes`), the
+  model (`blunc.model`, `blunc.linearity`, run through `blunc.spice`), the Touchstone files
+  (`blunc.touchstone`) and the datasheet's plots (`blunc.plots`).
 - `layout/`: the core's KLayout script, its floorplan and the picture's script.
 - `tests/`: pytest cases; `tests/cases/` the decks they run; `tests/faults/` the planted faults.
 - `signoff/`: the sign-off configurations, the locked limits and the pending list.
-- `doc/`: `design_review.rst` (the design reviews' findings, their fixes and the runs that
-  cover them), `failures.md` (design failures, cause and fix), `layout.md` (the drawn core).
+- `doc/`: `datasheet.md`, `design_review.rst` (the design reviews' findings, their fixes and the
+  runs that cover them), `failures.md` (design failures, cause and fix), `attempts/` (the
+  records of the attempts at the rows out of reach), `layout.md` (the drawn core).

@@ -219,7 +219,8 @@ otherwise.
     impedance (Cb3 to x, the boost at g1) and partly cancels the drain noise there. Fix: each
     device as a noisy two-port (S_d, S_g and the cross density S_dg from its block's .noise)
     and the transfers of every node from probe currents; every term now agrees with the
-    macro's own device-by-device .noise within a few per cent, R1's once n1 was probed too
+    macro's own device-by-device .noise within 4 % at tt but the bleed's (11 %) and the input
+    route's, R1's once n1 was probed too
     (R1's noise current is shunted by n1's wiring capacitance: 0.146 against 0.129 before).
 44. **The planted slip 'R3 20 % off balance' is caught by headroom, not by a noise row.** At 5
     GHz L3 resonates with d3's capacitance near 4.3 GHz, so a longer R3 lowers the resonance's
@@ -228,11 +229,12 @@ otherwise.
     (55 to 72 mV against 100). The M1-group term itself is over the 0.2 that design review R3
     budgets, 0.22 and 0.23 at ss_hot and ff_hot at 5 GHz (signoff/pending, m1group_edges).
 45. **The planted model bug 'M1's residual term dropped' is too small for row model_nf.** The
-    term is F_m1 at 5 GHz, 0.05 to 0.13 of F at the five corners on the extracted core (model
-    bench): leaving it out moves the model's NF by 0.1 to 0.2 dB, under the locked row's 0.5 dB.
-    M1's noise cancels well at 5 GHz (residual e 0.39 to 0.44); the term grows at the band
-    edges, where the model is not judged. The fault stays planted, as a listed miss in
-    signoff/pending.
+    term is F_m1 at 5 GHz, 0.052 to 0.109 at the five corners on the extracted core (F 1.70 to
+    2.26; model bench of the signoff run on commit 71dae12): leaving it out moves the model's NF
+    by 0.10 to 0.21 dB, under the locked row's 0.5 dB, and that run's faults check found no
+    model_nf item turned to fail. M1's noise cancels well at 5 GHz (residual e 0.37 to 0.44);
+    the term grows at the band edges, where the model is not judged. The fault stays planted,
+    as a listed miss in signoff/pending.
 46. **No bench simulates the core's ground route.** ngspice takes every node named gnd for its
     ground, a subcircuit's pin of that name too: inside blunc_core and each block, gnd is node 0
     whatever the pin is wired to, so Rgnd (1.155 ohm, gnd to gnd_c) in blunc_routes hangs from a

@@ -63,11 +63,15 @@ Route resistances of the drawn core (blocks/blunc_routes.spice, from the GDS bui
 | vdd_cs | 1.351 | the bleed of the cancelling stage |
 | vdd_sf | 5.481 | the followers' drains |
 
-Not simulated: two routes whose both ends lie inside the core, which a macro pin cannot split
-out of a capacitance-only extraction. The route report gives them: M3's gate net g3, from Cb3's
-plate to M3's gates, 1.03 ohm; d3, from R3 to the cascode's drains, 2.48 ohm. Beyond the shared
-0.12 ohm, M1's own branch of rfin adds 1.58 ohm, whose noise enters as M1's channel noise does.
-These stay listed in signoff/pending (`wire_resistance_inner`).
+Not simulated: routes whose both ends lie inside the core, which a macro pin cannot split out of
+a capacitance-only extraction. blunc.routes writes them as comments under blunc_routes
+(`* inner ...` in blocks/blunc_routes.spice): M3's gate net g3, from Cb3's plate to M3's gates,
+1.032 ohm; d3, from R3 to the cascode's drains, 2.359 ohm; M1's own branch of rfin beyond the
+shared 0.12 ohm, 1.579 ohm. No bench simulates them; the model (blunc/model.py) carries their
+noise beside its sum, 0.05 dB of NF at 5 GHz at each corner (model bench of the signoff run
+on commit 71dae12, extracted core). The ground route Rgnd is drawn and written but reaches no bench either:
+ngspice takes every node named gnd for its ground (doc/failures.md, item 46). These stay listed
+in signoff/pending (`wire_resistance_inner`, `gnd_route`).
 
 ## Checks
 
