@@ -53,8 +53,10 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 BLOCKS := $(addprefix blocks/,blunc_core.spice blunc_cg.spice blunc_boost.spice blunc_cs.spice blunc_sf.spice blunc_bias.spice)
 
+# The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
+# folder: each build gets a folder of its own, so that builds in parallel copies don't collide.
 build/layout/%.gds: layout/blunc_core.py layout/floorplan.py $(BLOCKS)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_RUN)
+	tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(LAYOUT_RUN); status=$$?; rm -rf $$tmp; exit $$status; }
 
 # The core and the five blocks it wires, in one file: the schematic that LVS compares.
 build/lvs/blunc_core.spice: $(BLOCKS)

@@ -242,3 +242,10 @@ otherwise.
     route is M2's source return and the sinks' (common-mode at the outputs). Stand-in: the model
     carries its noise beside its sum (f_inner_gnd, under 0.001 of F). Fix, not made: a ground
     pin of another name through the blocks, the layout's labels, the routes and LVS.
+47. **A planted fault's layout build failed in CI with FileNotFoundError on
+    /tmp/bondpad_code_pre.py.** Cause: the kit's PCell library writes each preprocessed module
+    under a fixed name in the temporary folder and removes it after import; the faults check
+    builds the layout of three patched copies at once (m3_gate_on_bias, thin_m3_source_return,
+    r3_off_balance), and one build removed the file that another was reading (.ci/run on a
+    clean clone of commit 1c64181: faults 3 of 5, m3_gate_on_bias an error). Fix: the Makefile
+    gives each layout build its own TMPDIR, which the library's tempfile honours.
