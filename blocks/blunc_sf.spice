@@ -6,31 +6,31 @@
 * Gain a side into 50 ohm:
 *   G = gm / (gm + gmb + gds_f + gds_s + 1/50) * Csf / (Csf + Cin),  Cin = Cgd + Cgs*(1 - G).
 * The pair is symmetric: the n side copies the p side device for device.
-.subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gp gn sbp sbn gnd
+.subckt blunc_sf d1 d3 outp outn vb_sf vdd_sf gp gn sbp sbn vss
 * Followers: 40 fingers of 2 um at 2.4 mA. Cin (Cgd + Cgs*(1 - G)) is most of d1's capacitance,
 * and d1's pole bounds the band: on the drawn core 80 um gave 0.4 dB more Sds21 at 7 GHz at
 * ss_hot than 100 um (gain 0.44 against 0.45 at 5 GHz).
-XMFP vdd_sf gp outp gnd sg13_lv_nmos w=80u l=0.13u ng=40
-XMFN vdd_sf gn outn gnd sg13_lv_nmos w=80u l=0.13u ng=40
+XMFP vdd_sf gp outp vss sg13_lv_nmos w=80u l=0.13u ng=40
+XMFN vdd_sf gn outn vss sg13_lv_nmos w=80u l=0.13u ng=40
 * Csf: 36.5 x 36.5 um, 2.0 pF, about 20 times Cin (at least 10): 5% divider loss. Top plate (PLUS)
 * on the drain node, so d1's short route lands on the top metal.
 XCSP d1 gp cap_cmim w=36.5u l=36.5u
 XCSN d3 gn cap_cmim w=36.5u l=36.5u
 * Rg: 20 kohm to vdd_sf. Against d1's 225 ohm it loads d1 by 1% and its noise current is
 * 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
-XRGP gp vdd_sf gnd rppd w=0.5u l=38.6u b=0
-XRGN gn vdd_sf gnd rppd w=0.5u l=38.6u b=0
+XRGP gp vdd_sf vss rppd w=0.5u l=38.6u b=0
+XRGN gn vdd_sf vss rppd w=0.5u l=38.6u b=0
 * Sinks: 48 fingers of 2 um at L = 0.26 um, 2.4 mA each at tt: long enough that the bias
 * block's four replica fingers (50 uA each) have four times the area of 0.13 um ones, wide
 * enough for 110 mV beyond Vdsat at ss_hot under the smaller followers' outputs.
-XMSP outp sbp gnd gnd sg13_lv_nmos w=96u l=0.26u ng=48
-XMSN outn sbn gnd gnd sg13_lv_nmos w=96u l=0.26u ng=48
+XMSP outp sbp vss vss sg13_lv_nmos w=96u l=0.26u ng=48
+XMSN outn sbn vss vss sg13_lv_nmos w=96u l=0.26u ng=48
 * Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
 * noise off the sink gate at RF.
-XRBP vb_sf sbp gnd rppd w=0.5u l=18u b=0
-XRBN vb_sf sbn gnd rppd w=0.5u l=18u b=0
+XRBP vb_sf sbp vss rppd w=0.5u l=18u b=0
+XRBN vb_sf sbn vss rppd w=0.5u l=18u b=0
 * Cb: 18 x 18 um, 0.49 pF. Against the sink's own 40 fF alone, Rb's noise at 5 GHz would
 * match the sink's channel noise; Cb also holds the gate still against the drain's swing.
-XCBP sbp gnd cap_cmim w=18u l=18u
-XCBN sbn gnd cap_cmim w=18u l=18u
+XCBP sbp vss cap_cmim w=18u l=18u
+XCBN sbn vss cap_cmim w=18u l=18u
 .ends blunc_sf
