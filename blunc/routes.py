@@ -37,7 +37,7 @@ CUT = {"Cont": 22.0, "Via1": 20.0, "Via2": 20.0, "Via3": 20.0, "Via4": 20.0,
 # names are the layout's (block_device), a piece's [k/n] dropped, shell patterns allowed
 ROUTES = {
     "rfin": ("port", ["Xcg_XM1", "Xcs_XCb3", "Xboost_XCb2"]),
-    "gnd": ("port", ["Xboost_XM2", "Xsf_XMS?"]),  # M3 returns on gnd_cs
+    "vss": ("port", ["Xboost_XM2", "Xsf_XMS?"]),  # the core's ground pin; M3 returns on gnd_cs
     "gnd_cs": ("port", ["Xcs_XM3"]),
     "n1": ("port", ["Xcg_XR1"]),
     "n3": ("port", ["Xcs_XR3"]),
@@ -56,7 +56,7 @@ INNER = {
 # macro net: (core pin, [nets of the report whose worst R it carries])
 PINS = {
     "rfin": ("rfin_c", ["rfin"]),
-    "gnd": ("gnd_c", ["gnd"]),
+    "gnd": ("gnd_c", ["vss"]),  # the macro's pin gnd is the core's vss
     "gnd_cs": ("gnd_cs_c", ["gnd_cs"]),
     "n1": ("n1_c", ["n1"]),
     "n3": ("n3_c", ["n3"]),

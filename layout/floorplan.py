@@ -49,7 +49,7 @@ BLOCKS = {
             {"parts": ["Xbias_XM3CR:f", "Xbias_XM3R*:f", "Xcs_XM3[1/4]:f,feed=1", "Xcs_XM3[2/4]:f", "Xcs_XM3[3/4]:f",
                        "Xcs_XM3[4/4]:f,feed=0", "_20", "Xcg_XM1:f,full", "Xbias_XM1R*:f", "_10", "Xboost_XM2:f",
                        "Xbias_XM2R*:f"],
-             "dir": "up", "down": ["gnd", "gnd_cs", "rfin", "Xbias_*", "vb_*"], "ring": True},
+             "dir": "up", "down": ["vss", "gnd_cs", "rfin", "Xbias_*", "vb_*"], "ring": True},
             # 1: the cascode over M3, flipped (s3 down across its gate bar, alone in the channel
             # between them; d3 straight up), the bleed's pmos at its west end (s3 down); the gate
             # resistors of M1 and M2, turned, under their MIMs; R2, turned (d2 down beside M2's
@@ -95,7 +95,7 @@ BLOCKS = {
             # 7: pmos diodes and comparators in one well, the rppd ratios and the bleed's long
             # resistors (flipped: the supply ends on top)
             {"parts": ["Xbias_XMP*", "Xbias_XMA", "Xbias_XMB*", "Xbias_XR*:f", "Xcs_XBR*:f"],
-             "down": ["Xbias_*", "iref", "vb_*", "gnd"],
+             "down": ["Xbias_*", "iref", "vb_*", "vss"],
              "dir": "up", "wrap": True},
             # over the west, above Cb3: vb_cs's cap, flipped, pins up to the bias rows' channel
             # (not down under Cb3); east of Csf+ the sinks' gate caps, one over the other
@@ -105,11 +105,11 @@ BLOCKS = {
             {"under": 7, "parts": ["Xbias_XCCG", "Xbias_XCBST", "Xbias_XCCAS:t=0.2,b=0.4", "Xbias_XCSF", "Xcs_XBCF"]},
         ],
         "ports": {"rfin": "W", "iref": "W", "outp": "E", "outn": "E",
-                  "y": "S", "d2": "S", "n1": "S", "n3": "S", "gnd": "S", "gnd_cs": "S",
+                  "y": "S", "d2": "S", "n1": "S", "n3": "S", "vss": "S", "gnd_cs": "S",
                   "vdd_bst": "N", "vdd_sf": "N", "vdd_bias": "N", "vdd_cs": "N"},
         "nets": {
             "rfin": {"track": 5.0, "trunk": 3.0, "tm1": 6.0, "lane": "near"},
-            "gnd": {"track": 3.0, "trunk": 4.0, "trunk_at": ["Xbias_XM3R2", "Xbias_XM2R4+12"],
+            "vss": {"track": 3.0, "trunk": 4.0, "trunk_at": ["Xbias_XM3R2", "Xbias_XM2R4+12"],
                     "edge_trunks": ["Xcs_XM3[1/4]", "Xcs_XM3[3/4]", "Xboost_XM2", "Xcg_XM1+8"]},
             "gnd_cs": {"track": 4.0, "trunk": 4.0,
                        "trunk_at": ["Xcs_XM3[1/4]-4", "Xcs_XM3[1/4]+6", "Xcs_XM3[2/4]", "Xcs_XM3[3/4]-6",
@@ -146,7 +146,7 @@ BLOCKS = {
         "resistance": {
             "rfin": {"to": ["Xcg_XM1", "Xcs_XCb3", "Xboost_XCb2"]},
             "g3": {"from": "Xcs_XCb3", "to": ["Xcs_XM3"]},
-            "gnd": {"to": ["Xsf_XMS?", "Xboost_XM2"]},
+            "vss": {"to": ["Xsf_XMS?", "Xboost_XM2"]},
             "gnd_cs": {"to": ["Xcs_XM3"]},
             "n1": {"to": ["Xcg_XR1"]},
             "n3": {"to": ["Xcs_XR3"]},
@@ -172,8 +172,8 @@ BLOCKS = {
             ["XCCG", "XCBST", "XCCS"],
             ["XCCAS", "XCSF"],
         ],
-        "ports": {"iref": "W", "vdd_bias": "N", "gnd": "S",
+        "ports": {"iref": "W", "vdd_bias": "N", "vss": "S",
                   "vb_cg": "E", "vb_bst": "E", "vb_cs": "E", "vb_cas": "E", "vb_sf": "E"},
-        "nets": {"gnd": {"track": 1.0, "trunk": 2.0}, "vdd_bias": {"track": 1.0, "trunk": 2.0}},
+        "nets": {"vss": {"track": 1.0, "trunk": 2.0}, "vdd_bias": {"track": 1.0, "trunk": 2.0}},
     },
 }
