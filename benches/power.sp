@@ -15,47 +15,48 @@ Rlp po 0 50
 Rln pn 0 50
 * Headroom probes: one finger of each RF device and sink, its terminals copied from the
 * macro by ideal voltage sources (no load on the macro), so Vds - Vdsat (PSP vdss) reads
-* the same on the schematic and on the extracted core, whose devices are renumbered.
+* the same on the schematic and on the extracted core, whose devices are renumbered. mm_ok=0:
+* a probe draws no mismatch of its own, so a mismatch sample reads the macro's own spread.
 Ed_m1 hd_m1 0 xdut.xcore.d1 0 1
 Eg_m1 hg_m1 0 xdut.xcore.g1 0 1
 Es_m1 hs_m1 0 xdut.rfin_c 0 1
 Eb_m1 hb_m1 0 xdut.gnd_c 0 1
-XHm1 hd_m1 hg_m1 hs_m1 hb_m1 sg13_lv_nmos w=2u l=0.13u ng=1
+XHm1 hd_m1 hg_m1 hs_m1 hb_m1 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_m2 hd_m2 0 xdut.d2 0 1
 Eg_m2 hg_m2 0 xdut.xcore.g2 0 1
 Es_m2 hs_m2 0 xdut.gnd_c 0 1
 Eb_m2 hb_m2 0 xdut.gnd_c 0 1
-XHm2 hd_m2 hg_m2 hs_m2 hb_m2 sg13_lv_nmos w=2u l=0.13u ng=1
+XHm2 hd_m2 hg_m2 hs_m2 hb_m2 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_m3 hd_m3 0 xdut.xcore.s3 0 1
 Eg_m3 hg_m3 0 xdut.xcore.g3 0 1
 Es_m3 hs_m3 0 xdut.gnd_cs_c 0 1
 Eb_m3 hb_m3 0 xdut.gnd_c 0 1
-XHm3 hd_m3 hg_m3 hs_m3 hb_m3 sg13_lv_nmos w=2u l=0.13u ng=1
+XHm3 hd_m3 hg_m3 hs_m3 hb_m3 sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_cascode hd_cascode 0 xdut.xcore.d3 0 1
 Eg_cascode hg_cascode 0 xdut.xcore.vb_cas 0 1
 Es_cascode hs_cascode 0 xdut.xcore.s3 0 1
 Eb_cascode hb_cascode 0 xdut.gnd_c 0 1
-XHcascode hd_cascode hg_cascode hs_cascode hb_cascode sg13_lv_nmos w=2u l=0.13u ng=1
+XHcascode hd_cascode hg_cascode hs_cascode hb_cascode sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_follower_p hd_follower_p 0 xdut.vdd_sf_c 0 1
 Eg_follower_p hg_follower_p 0 xdut.xcore.gp 0 1
 Es_follower_p hs_follower_p 0 outp 0 1
 Eb_follower_p hb_follower_p 0 xdut.gnd_c 0 1
-XHfollower_p hd_follower_p hg_follower_p hs_follower_p hb_follower_p sg13_lv_nmos w=2u l=0.13u ng=1
+XHfollower_p hd_follower_p hg_follower_p hs_follower_p hb_follower_p sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_follower_n hd_follower_n 0 xdut.vdd_sf_c 0 1
 Eg_follower_n hg_follower_n 0 xdut.xcore.gn 0 1
 Es_follower_n hs_follower_n 0 outn 0 1
 Eb_follower_n hb_follower_n 0 xdut.gnd_c 0 1
-XHfollower_n hd_follower_n hg_follower_n hs_follower_n hb_follower_n sg13_lv_nmos w=2u l=0.13u ng=1
+XHfollower_n hd_follower_n hg_follower_n hs_follower_n hb_follower_n sg13_lv_nmos w=2u l=0.13u ng=1 mm_ok=0
 Ed_sink_p hd_sink_p 0 outp 0 1
 Eg_sink_p hg_sink_p 0 xdut.xcore.sbp 0 1
 Es_sink_p hs_sink_p 0 xdut.gnd_c 0 1
 Eb_sink_p hb_sink_p 0 xdut.gnd_c 0 1
-XHsink_p hd_sink_p hg_sink_p hs_sink_p hb_sink_p sg13_lv_nmos w=2u l=0.26u ng=1
+XHsink_p hd_sink_p hg_sink_p hs_sink_p hb_sink_p sg13_lv_nmos w=2u l=0.26u ng=1 mm_ok=0
 Ed_sink_n hd_sink_n 0 outn 0 1
 Eg_sink_n hg_sink_n 0 xdut.xcore.sbn 0 1
 Es_sink_n hs_sink_n 0 xdut.gnd_c 0 1
 Eb_sink_n hb_sink_n 0 xdut.gnd_c 0 1
-XHsink_n hd_sink_n hg_sink_n hs_sink_n hb_sink_n sg13_lv_nmos w=2u l=0.26u ng=1
+XHsink_n hd_sink_n hg_sink_n hs_sink_n hb_sink_n sg13_lv_nmos w=2u l=0.26u ng=1 mm_ok=0
 .control
 op
 let out_p = v(outp)

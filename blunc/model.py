@@ -528,13 +528,13 @@ def measure(setup: Setup) -> tuple[dict[str, float], dict[str, float], Fitted]:
 
 
 # The macro's own .noise, device by device, gathered into the model's terms (design review R9:
-# the model against the simulation term by term). A device of the core is placed by its nets
-# (the extracted core is flat, its devices numbered); the rest by their names in blunc.
-MOS_BY_GATE = {"g1": "m1", "g2": "m1_gate", "g3": "m3", "gp": "followers", "gn": "followers",
-               "sbp": "followers", "sbn": "followers"}
-TWO_TERMINAL = {("d1", "n1"): "r1", ("d3", "n3"): "r3", ("d2", "vdd_bst"): "m1_gate", ("g1", "vb_cg"): "m1_gate",
-                ("g2", "vb_bst"): "x_loads", ("g3", "vb_cs"): "x_loads", ("gp", "vdd_sf"): "rg_followers",
-                ("gn", "vdd_sf"): "rg_followers", ("sbp", "vb_sf"): "followers", ("sbn", "vb_sf"): "followers"}
+# the model against the simulation term by term). A device of the core is placed in a group by
+# blunc.review (by its hierarchy in a schematic, by its nets in the flat extracted core); the
+# rest by their names in blunc.
+TERM_OF_GROUP = {"m1": "m1", "m1_gate_r": "m1_gate", "m2": "m1_gate", "r2": "m1_gate", "m3": "m3",
+                 "cascode": "cascode", "r1": "r1", "r3": "r3", "bleed": "bleed", "followers": "followers",
+                 "sinks": "followers", "sink_r": "followers", "sf_gate_r": "rg_followers",
+                 "gate_r_m2_m3": "x_loads"}
 OUTSIDE = {r"xl0\.": "x_loads", r"xlb\.": "m1_gate", r"xl1\.": "r1", r"xl3\.": "r3",
            r"xroutes\.rrfin$": "rfin", r"xroutes\.rgnd$": "m1_gate", r"xroutes\.rgnd_cs$": "m3",
            r"xroutes\.rn1$": "r1", r"xroutes\.rn3$": "r3", r"xroutes\.rvdd_bst$": "m1_gate",
@@ -542,41 +542,13 @@ OUTSIDE = {r"xl0\.": "x_loads", r"xlb\.": "m1_gate", r"xl1\.": "r1", r"xl3\.": "
 
 
 def _core_devices(netlist: str) -> dict[str, str]:
-    """The model's term for each device of the netlist's blunc_core, keyed 'xcore.<name>'."""
+    """The model's term for each device of the netlist's blunc_core, keyed by its path pattern."""
     from blunc import review
 
-    if re.search(r"(?im)^\.subckt\s+blunc_cg\b", netlist):  # the schematic: named by its hierarchy
-        schematic = {"m1": "m1", "m1_gate_r": "m1_gate", "m2": "m1_gate", "r2": "m1_gate", "m3": "m3",
-                     "cascode": "cascode", "r1": "r1", "r3": "r3", "bleed": "bleed", "followers": "followers",
-                     "sinks": "followers", "sf_resistors": "rg_followers", "gate_r_m2_m3": "x_loads"}
-        return {pattern: schematic.get(group, "other") for group, pattern in review.GROUPS.items()
-                if pattern.startswith(r"xcore\.")}
-    body = re.search(r"(?ims)^\.subckt\s+blunc_core\b.*?^\.ends", netlist)
-    if not body:
-        raise ModelError("the netlist holds no blunc_core")
-    places = {}
-    for line in body[0].splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        name, nets = words[0].lower(), [w.lower() for w in words[1:] if "=" not in w]
-        model_name, nets = nets[-1], nets[:-1]
-        if model_name.startswith("sg13_lv_") and len(nets) == 4:
-            d, g, s_, _ = nets
-            if g == "vb_cas" and "s3" in (d, s_):
-                place = "cascode"
-            elif any(net.startswith("xcs_") for net in (d, g, s_)) or model_name.endswith("pmos") and "s3" in (d, s_):
-                place = "bleed"
-            else:
-                place = MOS_BY_GATE.get(g, "other")
-        elif model_name == "rppd" and len(nets) == 3:
-            ends = tuple(sorted(nets[:2]))
-            place = next((term for pair, term in TWO_TERMINAL.items() if tuple(sorted(pair)) == ends), None)
-            place = place or ("bleed" if any(net.startswith("xcs_") for net in nets[:2]) else "other")
-        else:
-            place = "other"
-        places[rf"xcore\.{re.escape(name)}\."] = place
-    return places
+    groups = review.core_groups(netlist)
+    if not groups:  # the schematic: named by its hierarchy
+        groups = {pattern: group for group, pattern in review.GROUPS.items() if pattern.startswith(r"xcore\.")}
+    return {pattern: TERM_OF_GROUP.get(group, "other") for pattern, group in groups.items()}
 
 
 def sim_terms(plot: raw.Plot, netlist: str) -> dict[str, float]:

@@ -70,7 +70,8 @@ def bench_noise(folder: Path, args) -> list[tuple[str, float]]:
         ("nf_7g_db", band.at(f, nf, 7 * GHZ)),
     ]
     if args.terms:
-        found += review.figures_noise(plot)
+        cells = folder / "cells.spice"  # the cells the bench simulated (signoff writes it)
+        found += review.figures_noise(plot, cells.read_text() if cells.is_file() else None)
     return found
 
 

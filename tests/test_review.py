@@ -45,3 +45,43 @@ def test_group_terms_add_up_to_f_minus_1_and_an_unknown_device_is_unassigned(tmp
     assert terms["l0"][1] == pytest.approx(1 / 7)
     assert terms["m1group"][2] == pytest.approx(9 / 15)
     assert terms["unassigned"][0] == pytest.approx(1 / 12)
+
+
+FLAT_CORE = """* a drawn core as the extraction writes it: flat, devices numbered, nets by name
+.subckt blunc_core rfin y d2 n1 n3 outp outn iref vdd_bst vdd_cs vdd_sf vdd_bias vss gnd_cs
+X0 vss sbp outp vss sg13_lv_nmos w=2u l=0.26u pre_layout=0
+X1 s3 g3 gnd_cs vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+X2 d3 vb_cas s3 vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+X3 s3 xcs_bg xcs_bs xcs_bs sg13_lv_pmos w=3u l=0.3u pre_layout=0
+X4 n1 d1 vss rppd l=7.5u w=10u b=0
+X5 d1 gp cap_cmim l=36.5u w=36.5u
+X6 xbias_ecg vb_cg xbias_s1r vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+X7 vdd_sf gn outn vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+X8 sbn vb_sf vss rppd l=18u w=0.5u b=0
+X9 d1 g1 rfin vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+X10 odd1 odd2 odd3 vss sg13_lv_nmos w=2u l=0.13u pre_layout=0
+C0 d1 vss 1f
+.ends
+"""
+
+
+def test_a_flat_core_places_each_device_by_its_nets():
+    groups = review.core_groups(FLAT_CORE)
+    got = {pattern.split("\\.")[1].rstrip("\\"): group for pattern, group in groups.items()}
+    assert got == {"x0": "sinks", "x1": "m3", "x2": "cascode", "x3": "bleed", "x4": "r1", "x5": "capacitors",
+                   "x6": "bias", "x7": "followers", "x8": "sink_r", "x9": "m1", "x10": "unassigned"}
+
+
+def test_a_schematic_core_is_left_to_its_hierarchy():
+    assert review.core_groups(".subckt blunc_cg x y d1 n1 vb_cg g1 vss\n.ends\n" + FLAT_CORE) == {}
+
+
+def test_terms_of_a_flat_core_follow_its_nets(tmp_path):
+    plot = _plot(tmp_path, {
+        "n.xdut.xcore.x1.nsg13_lv_nmos": [3e-9, 2e-9, 2e-9],
+        "n.xdut.xcore.x9.nsg13_lv_nmos": [1e-9, 1e-9, 3e-9],
+    })
+    terms = review.noise_terms(plot, FLAT_CORE)
+    assert terms["m3"][0] == pytest.approx(9 / 10)
+    assert terms["m1group"][2] == pytest.approx(9 / 13)
+    assert terms["unassigned"][0] == 0
