@@ -67,7 +67,8 @@ Nonlinearity (blunc.linearity): IIP3 at 6 GHz, 10 MHz spacing, and
     SFDR = 2/3 (IIP3 - (-174 dBm/Hz + NF + 10 log10(500 MHz))),  NF the model's at 5 GHz.
 
 The bench prints nf_5g_model_db, nf_5g_sim_db (the macro's own .noise at 5 GHz, in the same run),
-nf_5g_error_db = |model - sim|, iip3_dbm, sfdr_db, each term f_<name> and sim_f_<name>, and the
+nf_5g_error_db = |model - sim|, m1group_5g_error_pct (the model's M1-group term against the
+simulation's, in % of the latter), iip3_dbm, sfdr_db, each term f_<name> and sim_f_<name>, and the
 fitted parameters. It exits 1, printing no figure, when any simulation or fit fails.
 """
 
@@ -512,6 +513,13 @@ def measure(setup: Setup) -> tuple[dict[str, float], dict[str, float], Fitted]:
         "cd3_ff": 1e15 * (1 / z["d3"]).imag / w,
         "m1group_5g": parts["m1"] + parts["m1_gate"],
     }
+    # The M1 group against the same devices' share of the macro's own .noise: the residual that
+    # cancellation leaves is too small at 5 GHz for nf_5g_error_db to see it go, but it is a
+    # third to a half of the group.
+    sim_group = simulated.get("m1", 0.0) + simulated.get("m1_gate", 0.0)
+    if not sim_group > 0:
+        raise ModelError("the macro's own .noise gives the M1 group no share")
+    figures["m1group_5g_error_pct"] = 100 * abs(figures["m1group_5g"] - sim_group) / sim_group
     inner = inner_terms(p, z["d3"])
     figures.update({f"f_inner_{name}": value for name, value in inner.items()})
     figures["nf_5g_model_inner_db"] = nf_db({**parts, **{f"inner_{k}": v for k, v in inner.items()}})

@@ -199,8 +199,14 @@ otherwise.
     plate 7.6 fF, R1's head 2.9 fF, the route 9 fF. On gp (29 fF): the Csf bottom plate to the
     substrate 14 fF. On g1 (21 fF): Cg1's plate 15 fF. Layout alone can't take back the 1.3 dB
     of Sds21 and 0.24 dB of NF that ss_hot misses; what is left is a change of devices (M1's
-    stripe geometry, a smaller Csf), which attempts 1, 3, 4 and 5 of item 39 tried. The rows
-    sds21, nf, mm_sds21 and mm_nf are recorded as out of reach (doc/attempts/).
+    stripe geometry, a smaller Csf). Neither was tried: attempts 1, 3, 4 and 5 of item 39
+    changed R1 and R3, the inductors, the followers' width, M1's finger count and Cb3, never
+    M1's drain geometry or Csf (36.5 x 36.5 um throughout). The rows sds21, nf, mm_sds21 and
+    mm_nf were then recorded as out of reach (doc/attempts/), and that record was not true:
+    the review of the drawn core (design review D2, D3) deleted one layout coupling, d3 to g3
+    (13.7 fF), from a copy of the extracted netlist and got back 0.7 dB of Sds21 and 0.2 dB of
+    NF at ss_hot, and no bound of the kit or of the power limit was shown. The out-of-reach
+    lists came off; the redesign and the redrawn core follow (items 48 on).
 
 ## The model
 

@@ -22,3 +22,9 @@ capacitor deleted from a copy of the extracted netlist, v(d1)/v(x) at 5 GHz come
 to 8.06 at tt (the schematic's worst corner holds Sds21 9.99 dB and NF 3.77 dB); the routes
 drawn here are the part that layout can move, and moving them gave 0.16. Not merged: within the
 miss, and NF moved the wrong way.
+
+Correction (review of the drawn core, design review D2 and D3): "the routes drawn here are the
+part that layout can move" held only for d1's side as it was placed. Elsewhere the same drawing
+put d3 beside g3 (13.7 fF) and g3 beside s3 (13.4 fF); deleting the first alone from a copy of the
+extracted netlist gave back 0.7 dB of Sds21 at ss_hot. This record does not show sds21 or nf out
+of reach, and no out_of_reach list names it any more.
