@@ -20,10 +20,11 @@ XMNRC iref vc y0 vss sg13_lv_nmos w=24u l=0.5u ng=12
 * would let vc, MPD and MNP rest at zero together).
 XMNP qp iref vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMPD qp qp vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
-* MNQ, MNQC, MPQ: a cascoded unit into a second pmos diode, for the vb_cas stack.
+* MNQ, MNQC, MPQ: a cascoded unit into a second pmos diode, for the vb_cas stack; MPQ at half
+* the density of MPD, as MPCAS, so that MPCAS stays in weak inversion with little Vsd.
 XMNQ yq iref vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMNQC qq vc yq vss sg13_lv_nmos w=2u l=0.5u ng=1
-XMPQ qq qq vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
+XMPQ qq qq vdd_bias vdd_bias sg13_lv_pmos w=32u l=1u ng=2
 * MPVC, MVC: vc = Vgs of a 0.5u/4u diode at one unit (0.68 V at tt), a cascode Vgs above y0.
 XMPVC vc qp vdd_bias vdd_bias sg13_lv_pmos w=16u l=1u ng=1
 XMVC vc vc vss vss sg13_lv_nmos w=0.5u l=4u ng=1
@@ -70,10 +71,10 @@ XMNBB ybb iref vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMNBBC vb_bst vc ybb vss sg13_lv_nmos w=2u l=0.5u ng=1
 XCBST vb_bst vss cap_cmim w=36.5u l=36.5u
 
-* cs replica: M3 is 144 fingers at 6.6 mA under M3c (240 um), which carries 5.53 mA at tt (the
+* cs replica: M3 is 144 fingers at 6.6 mA under M3c (240 um), which carries about 5.0 mA (the
 * bleed takes the rest) into R3 and L3 (74 ohm): d3 sits dcs below vdd, jcas is M3c's current
 * a metre. ncsc: the cascode replica's fingers, near 2 um each.
-.param ncs = 4 ics = {6.6m/144} dcs = 0.41 jcas = {5.53m/240u} ncsc = 3
+.param ncs = 4 ics = {6.6m/144} dcs = 0.41 jcas = {5.0m/240u} ncsc = 3
 XR3T vdd_bias ecs vss rppd w={(wt+6n)*(ncs*ics+iu)/ia-6n} l={lt} b=0
 XR3B ecs d3r vss rppd w=1u l={((dcs-vt)/(ncs*ics) - 70)*(1.006/260)*1u} b=0
 * M3CR: cascode replica at M3c's density (fingers on the 10 nm grid), so M3R's drain sits at M3's.
@@ -90,23 +91,26 @@ XCCS vb_cs vss cap_cmim w=36.5u l=36.5u
 
 * cascode bias: vb_cas = Vgs(M3c) + q, q = RQ*(16.7 uA + (vdd - q)/RQV), about 0.30 V at 1.08 V
 * and 27 mV more at 1.32 V, where M3's Vdsat is larger (cold, fast) and the cascode has room.
-* MPCAS: 4 times MPQ, 16.7 uA; W/L = 64 stays in weak inversion, so vb_cas can rise to within
-* 0.08 V of vdd_bias.
-XMPCAS vb_cas qq vdd_bias vdd_bias sg13_lv_pmos w=64u l=1u ng=4
-* RW: 19.8 kOhm drops 0.33 V, so MCD's Vds (0.34-0.43 V) is near M3c's, not a Vgs; two
+* MPCAS: 10 times MPQ, 41.7 uA, one 2 um finger of MCD at M3c's density; W/L = 320 stays in
+* weak inversion, so vb_cas can rise to within 0.08 V of vdd_bias (at ss it has 0.07 V, and
+* gives 14 % less current than at ff_hot: q sits 30 mV lower at ss_hot than at ff_hot).
+XMPCAS vb_cas qq vdd_bias vdd_bias sg13_lv_pmos w=320u l=1u ng=20
+* RW: 7.9 kOhm drops 0.33 V, so MCD's Vds (0.31-0.43 V) is near M3c's, not a Vgs; two
 * halves, so that the drawn row stays short.
-XRW1 vb_cas rwm vss rppd w=1u l=38.4u b=0
-XRW2 rwm wcd vss rppd w=1u l=38.4u b=0
-* MCD: one finger of 0.67 um at 16.7 uA, M3c's density (5.53 mA on 240 um at tt) within 10 %.
-XMCD wcd vb_cas q vss sg13_lv_nmos w=0.67u l=0.13u ng=1
-* RQ: 13.3 kOhm; q is M3's drain voltage (155 mV over its Vdsat at tt, 104 at ss_cold).
-XRQ q vss vss rppd w=1u l=51.5u b=0
-* RQV: 94 kOhm from vdd_bias, in four quarters: dq/dvdd = RQ/(RQ + RQV) = 0.11, so M3 keeps
-* 100 mV at ff_cold (94 mV with q from iref alone) while the cascode keeps it at ff_hot.
-XRQV1 vdd_bias rq1 vss rppd w=0.5u l=45.75u b=0
-XRQV2 rq1 rq2 vss rppd w=0.5u l=45.75u b=0
-XRQV3 rq2 rq3 vss rppd w=0.5u l=45.75u b=0
-XRQV4 rq3 q vss rppd w=0.5u l=45.75u b=0
+XRW1 vb_cas rwm vss rppd w=1u l=15.1u b=0
+XRW2 rwm wcd vss rppd w=1u l=15.1u b=0
+* MCD: one 2 um finger at 41.7 uA, M3c's finger and density (5.0 mA on 240 um) within 10 %,
+* so that s3 sits at q at every corner (a 0.67 um finger read 15 mV apart between ss and ff).
+XMCD wcd vb_cas q vss sg13_lv_nmos w=2u l=0.13u ng=1
+* RQ: 5.9 kOhm; q is M3's drain voltage, 120 mV over M3's Vdsat at ss_hot and ss_cold, so
+* that 30 mismatch samples (sigma about 7 mV) keep 100 mV.
+XRQ q vss vss rppd w=1u l=22.4u b=0
+* RQV: 38 kOhm from vdd_bias, in four quarters: dq/dvdd = RQ/(RQ + RQV) = 0.13, so M3 keeps
+* its margin at ff_cold while the cascode keeps 100 mV at ff_hot.
+XRQV1 vdd_bias rq1 vss rppd w=0.5u l=18.3u b=0
+XRQV2 rq1 rq2 vss rppd w=0.5u l=18.3u b=0
+XRQV3 rq2 rq3 vss rppd w=0.5u l=18.3u b=0
+XRQV4 rq3 q vss rppd w=0.5u l=18.3u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas vss cap_cmim w=36.5u l=36.5u
 

@@ -1,17 +1,19 @@
 * blunc_cs: cascoded common-source cancelling stage. M3 senses x through Cb3; its drain
 * current into R3 (shunt-peaked by L3, n3 to vdd_cs, outside) puts -k*gm3*R3*v(x) on d3,
 * the antiphase copy of d1, and cancels M1's noise when k*gm3*R3 = R1/Rs.
-* Below about 1.15 V, I3*R3 (0.46 V) leaves M3 and its cascode too little: a bleed source XBP
-* then feeds part of M3's current into s3, so R3 carries less DC for the same R3. A small
-* replica of the load (XBC, XBK, XBRX) sets the bleed, which falls as vdd rises: 0.7 mA at tt,
-* none at ff_cold.
+* I3*R3 (0.46 V) leaves M3 and its cascode less than 200 mV beyond their two Vdsat (0.38 to
+* 0.43 V) at 1.08 V: a bleed source XBP feeds part of M3's current into s3, so R3 carries less
+* DC for the same R3. The bleed is a fixed share of I3, set from one finger of M3 on vb_cs
+* (XBC), so that it follows M3's current, not the supply's drop: 1.9 to 2.5 mA at 1.08 V; the
+* mirrors' output conductance lifts it to 2.7 mA at tt and 3.3 mA at ff_cold.
 .subckt blunc_cs x d3 n3 vb_cs vb_cas vdd_cs g3 s3 gnd_cs vss
 * M3: source on gnd_cs, its own return (its route resistance is put back outside the core),
 * body on the substrate's vss. 144 fingers of 2 um at 6.6 mA, about 65 mS; its noise term gamma/(k^2*gm3*Rs) wants
 * it wide, but its input is most of C at x (about 0.6 pF at 180 fingers), and C at x sets
 * M1's uncancelled residual at the band edges: 144 fingers gave 0.2 dB less NF at ss_hot.
 XM3 s3 g3 gnd_cs vss sg13_lv_nmos w=288u l=0.13u ng=144
-* M3c: cascode; its source admittance (gm3c 45 to 56 mS) holds M3's Miller factor near 2,
+* M3c: cascode; its source admittance (gm3c 44 to 52 mS, the bleed's share taken) holds M3's
+* Miller factor near 2,
 * two thirds of M3's width to keep d3's capacitance down (wider lags h3 at 7 GHz).
 XM3c d3 vb_cas s3 vss sg13_lv_nmos w=240u l=0.13u ng=120
 * Cb3: 4.8 pF against M3's input of about 0.65 pF, so k = v(g3)/v(x) is at least 0.85 with the
@@ -22,36 +24,31 @@ XCb3 x g3 cap_cmim w=57u l=56u
 XRg3 vb_cs g3 vss rppd w=0.5u l=19u b=0
 * R3: 69 ohm, so k*gm3*R3 is near R1/Rs = 4. Width 10 um, as R1.
 XR3 d3 n3 vss rppd w=10u l=2.41u b=0
-* XBC: three fingers of M3 on vb_cs, 1/48 of I3; the replica's current.
-XBC kc vb_cs vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-* XBK: one cascode finger on vb_cas; ties kc (0.40 to 0.52 V while the bleed runs) to ground,
-* not to vdd.
+* XBC: one finger of M3 on vb_cs, 1/144 of I3 (42 to 45 uA): the bleed's reference, which
+* follows M3's current and not the supply; a supply-sensing bleed fell to 0.45 mA at ss_cold,
+* where M3 and the cascode had 90 mV each.
+XBC kc vb_cs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* XBK: one cascode finger on vb_cas, so that XBC's drain sits near s3, as M3's does.
 XBK kp vb_cas kc vss sg13_lv_nmos w=2u l=0.13u ng=1
-* XBRX: 3.7 kOhm, the replica load (R3 times 48, and 12 % for its lower current density): from
-* vdd it supplies XBC's 0.14 mA until vdd falls to about 1.15 V; the rest, (vdd - kc)/XBRX
-* short of XBC's current, comes from XBPA.
-XBRX vdd_cs kc vss rppd w=1u l=14.2u b=0
-* XBPA, XBPA2: pmos mirror of that shortfall (0 to 15 uA); L = 1 um for matching at uA.
+* XBPA, XBPA2: pmos mirror of XBC's current (43 uA), 2 : 1 by width; L = 1 um for matching at uA.
 XBPA kp kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2
-XBPA2 kn kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2
-* XBN1, XBN2: nmos mirror, gain 3.75, into the bleed's reference diode (kn, bd near ground,
-* so the diode may take up to vdd - 0.1 V; at ss_hot and ff_hot XBN2 leaves saturation and so
-* caps the bleed).
+XBPA2 kn kp vdd_cs vdd_cs sg13_lv_pmos w=5u l=1u ng=1
+* XBN1, XBN2: nmos mirror, 1.75 by width, into the bleed's reference diode: 21 to 27 uA at
+* 1.08 V, so the bleed lifts d3 to 0.68 to 0.70 V; less left the cascode under 105 mV at ff_hot.
 XBN1 kn kn vss vss sg13_lv_nmos w=8u l=0.3u ng=4
-XBN2 bd kn vss vss sg13_lv_nmos w=30u l=0.3u ng=15
-* XBPD, XBRD: reference diode of XBP, 1/96 of it (30 uA at most), with 96 times its source
-* resistor.
+XBN2 bd kn vss vss sg13_lv_nmos w=14u l=0.3u ng=7
+* XBPD, XBRD: reference diode of XBP, 1/96 of it, with 96 times its source resistor.
 XBPD bd bd bds bds sg13_lv_pmos w=1u l=0.3u ng=1
 XBRD vdd_cs bds vss rppd w=1u l=28.5u b=0
 * XBRF, XBCF: 21 kOhm and 0.6 pF to vdd_cs, a 13 MHz low-pass, so that only XBP's and XBRS's
 * own noise reaches s3.
 XBRF bd bg vss rppd w=0.5u l=40u b=0
 XBCF bg vdd_cs cap_cmim w=20u l=20u
-* XBP: the bleed, 0.7 mA at tt, 1.35 to 2.7 mA at 1.08 V, none at 1.32 V, into s3, where it has
-* 0.7 V of headroom (into d3 it would have 0.4 V and twice the noise); L = 0.3 um for little
-* capacitance on s3.
+* XBP: the bleed, 96 times XBPD, into s3, where it has 0.7 V of headroom and its
+* output resistance doesn't matter (s3 is 1/gm of the cascode). Into d3 it had 0.4 V: its
+* output conductance damped L3's peaking (h3 at 3.1 GHz 5.5 to 4.2) and cost 1.3 dB of Sds21.
+* L = 0.3 um for little capacitance on s3.
 XBP s3 bg bs bs sg13_lv_pmos w=96u l=0.3u ng=32
-* XBRS: 77 ohm source degeneration (0.21 V at 2.7 mA): a quarter less noise from XBP per mA,
-* and a lower cap on the bleed at ff_hot.
+* XBRS: 77 ohm source degeneration (0.19 V at 2.5 mA): a quarter less noise from XBP per mA.
 XBRS vdd_cs bs vss rppd w=10u l=2.7u b=0
 .ends blunc_cs
