@@ -55,7 +55,7 @@ BLOCKS := $(addprefix blocks/,blunc_core.spice blunc_cg.spice blunc_boost.spice 
 
 # The kit's PCell library writes its preprocessed modules under a fixed name in the temporary
 # folder: each build gets a folder of its own, so that builds in parallel copies don't collide.
-build/layout/%.gds: layout/blunc_core.py layout/floorplan.py $(BLOCKS)
+build/layout/%.gds: layout/blunc_core.py $(BLOCKS)
 	tmp=$$(mktemp -d) && { KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(LAYOUT_RUN); status=$$?; rm -rf $$tmp; exit $$status; }
 
 # The core and the five blocks it wires, in one file: the schematic that LVS compares.
