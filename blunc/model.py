@@ -33,8 +33,9 @@ Zx, Zd1, Zd3 seen by a probe):
     m1          M1 (d1, g1, x). A = T(d1) - T(x) = -Gp Zd1 e, where
                 e = Zx (Gp H1 + Gn H3) / (Gp Zd1) - 1 is the cancellation's residual: zero when
                 k gm3 R3 = R1/Rs and x is real (no susceptance B); printed as residual_mag.
-    m1_gate     what drives M1's gate: M2 (d2, g2, ground), R2 with its vdd route into d2, M1's gate
-                resistor into g1.
+    m1_gate     what drives M1's gate: M2 (d2, g2, ground) with the core's ground route under its
+                source (4 k T r gm2^2 into d2), R2 with its vdd route into d2, M1's gate resistor
+                into g1.
     r1          R1 (d1 to n1, T(d1) = Gp Zd1), n1's route and L1 with its losses (n1 to vdd_cg).
     rg_followers the followers' gate resistors, into gp and gn.
     m3          M3 (s3, g3, ground) and its source route (4 k T r gm3^2 into s3).
@@ -56,8 +57,8 @@ voltages of the macro's operating point, its drain and gate held by 0 V sources 
 i_g; gm = Re(i_d/v_g) from .ac. The resistors' values at the corner come from the same deck.
 
 The routes with both ends inside the core (g3, d3 and M1's own branch of rfin), which the
-capacitance-only extraction leaves out of every bench, and the ground route, which no bench
-reaches (see inner_terms), are carried beside the sum:
+capacitance-only extraction leaves out of every bench (see inner_terms), are carried beside the
+sum:
 f_inner_* and nf_5g_model_inner_db, the model's NF with them.
 
 The bench also gathers the macro's own .noise, device by device, into the same terms (sim_f_*): the
@@ -195,6 +196,7 @@ def terms(p: Fitted) -> dict[str, float]:
     out = {
         "m1": device_term(n["m1"], t["d1"] - t["x"], t["g1"] - t["x"]),
         "m1_gate": device_term(n["m2"], t["d2"], t["g2"])
+        + kt * p.route["gnd"] * p.gm["m2"] ** 2 * abs(t["d2"]) ** 2
         + kt / (p.r["r2"] + p.route["vdd_bst"]) * abs(t["d2"]) ** 2
         + kt / p.r["rg1"] * abs(t["g1"]) ** 2,
         "r1": kt / p.r["r1"] * abs(t["d1"] - t["n1"]) ** 2 + kt * yl1.real * abs(t["n1"]) ** 2,
@@ -222,10 +224,7 @@ def inner_terms(p: Fitted, zd3: complex) -> dict[str, float]:
         d3       R3 to the cascode's drains, a voltage in series with d3: 4 k T r |T(d3)/Zd3|^2 (an
                  upper bound: where Csf taps R3's end the followers don't see it)
         rfin_m1  M1's own branch of rfin, a voltage at M1's source: 4 k T r gm1^2 |T(d1) - T(x)|^2,
-                 cancelled as M1's noise is
-        gnd      the core's ground route under M2's source: 4 k T r gm2^2 into d2. blunc_routes
-                 draws it, but ngspice takes every node named gnd, a subcircuit's pin too, for
-                 its ground, so the core's gnd never reaches it and no bench simulates it."""
+                 cancelled as M1's noise is"""
     kt = 4 * BOLTZMANN * p.temp_k
     d = 4 * BOLTZMANN * T0 * p.rs * abs(p.ts) ** 2
     t = p.t
@@ -233,7 +232,6 @@ def inner_terms(p: Fitted, zd3: complex) -> dict[str, float]:
         "g3": kt * p.route["g3"] * p.gm["m3"] ** 2 * abs(t["s3"]) ** 2 / d,
         "d3": kt * p.route["d3"] * abs(t["d3"] / zd3) ** 2 / d,
         "rfin_m1": kt * p.route["rfin_m1"] * p.gm["m1"] ** 2 * abs(t["d1"] - t["x"]) ** 2 / d,
-        "gnd": kt * p.route["gnd"] * p.gm["m2"] ** 2 * abs(t["d2"]) ** 2 / d,
     }
 
 
