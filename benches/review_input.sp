@@ -3,6 +3,8 @@ blunc input review bench: design-review findings R1, R2 and R4 at single frequen
 * edges is the sp bench's.
 * R2: k = v(g3)/v(x), the Cb3 divider (at least 0.85 planned).
 * R4: the drains' responses v(d1)/v(x) against -v(d3)/v(x), magnitude and phase.
+* D7: the boost's gain A = -v(g1)/v(x) at M1's gate, magnitude and phase (negative: a lag),
+* and the phase of 1 + A, which the match (1+A)*gm1*Rs = 1 and the balance want at zero.
 * Printed as name = value by echo, from node-voltage ratios of one .ac sweep.
 .include $ROOT/blocks/blunc_ind.spice
 .include $ROOT/blocks/blunc_core.spice
@@ -23,6 +25,28 @@ let h1m = mag(h1)
 let h3m = mag(h3)
 let bal = db(h1 / h3)
 let dph = 180 / pi * cph(h1 / h3)
+let av = -v(xdut.xcore.g1) / v(xdut.rfin_c)
+let am = mag(av)
+let aph = 180 / pi * cph(av)
+let a1ph = 180 / pi * cph(1 + av)
+let a_3g1_v = am[0]
+echo "a_3g1 = $&a_3g1_v"
+let a_5g_v = am[19]
+echo "a_5g = $&a_5g_v"
+let a_7g_v = am[39]
+echo "a_7g = $&a_7g_v"
+let a_phase_3g1_deg_v = aph[0]
+echo "a_phase_3g1_deg = $&a_phase_3g1_deg_v"
+let a_phase_5g_deg_v = aph[19]
+echo "a_phase_5g_deg = $&a_phase_5g_deg_v"
+let a_phase_7g_deg_v = aph[39]
+echo "a_phase_7g_deg = $&a_phase_7g_deg_v"
+let one_plus_a_phase_3g1_deg_v = a1ph[0]
+echo "one_plus_a_phase_3g1_deg = $&one_plus_a_phase_3g1_deg_v"
+let one_plus_a_phase_5g_deg_v = a1ph[19]
+echo "one_plus_a_phase_5g_deg = $&one_plus_a_phase_5g_deg_v"
+let one_plus_a_phase_7g_deg_v = a1ph[39]
+echo "one_plus_a_phase_7g_deg = $&one_plus_a_phase_7g_deg_v"
 let k_5g_v = k[19]
 echo "k_5g = $&k_5g_v"
 let h1_3g1_v = h1m[0]

@@ -1,20 +1,29 @@
-* blunc: the macro. The drawn core, the four inductors that stay outside it (each a blunc_ind,
+* blunc: the macro. The drawn core, the five inductors that stay outside it (each a blunc_ind,
 * Q = 8) and the resistances of the core's routes that the noise figure feels (blunc_routes,
 * generated from the drawn layout), which a capacitance-only extraction leaves out.
 .subckt blunc rfin outp outn iref vdd_cg vdd_bst vdd_cs vdd_sf vdd_bias gnd
 Xcore rfin_c y d2 n1_c n3_c outp outn iref vdd_bst_c vdd_cs_c vdd_sf_c vdd_bias gnd_c gnd_cs_c
 + blunc_core
-Xroutes rfin rfin_c gnd gnd_c gnd gnd_cs_c n1 n1_c n3 n3_c vdd_bst vdd_bst_c vdd_cs vdd_cs_c
+Xroutes rfin rfin_c gnd gnd_c gnd gnd_cs_c n1 n1_c n3 n3_c n2 vdd_bst_c vdd_cs vdd_cs_c
 + vdd_sf vdd_sf_c blunc_routes
-* L0: DC return of x (M1's source) and resonance of x's capacitance (0.34 to 0.37 pF plain,
-* about 0.45 pF with the drawn devices' growth) near the band's geometric centre; 2.7 nH
-* evens NF at the band edges (3.1 GHz grew worse below 2.5 nH, 7 GHz above 2.9 nH).
-XL0 rfin gnd blunc_ind l=2.7n
-* Lb: series peaking of the boost output into M1's gate: |A| stays 2.3 to 2.4 to 7 GHz (its
-* phase still lags, 26 to 54 degrees, from R2 and d2's capacitance).
-XLb d2 y blunc_ind l=4n
-* L1: shunt peaking of d1, L1/(R1^2*C_d1) about 0.9 with C_d1 about 220 fF drawn (the follower's
-* input, M1's drain, R1's body): NF at 7 GHz at ss_hot 3.79 dB against 3.97 dB with 6 nH.
+* L0: DC return of x (M1's source) and resonance of x's capacitance near the band's geometric
+* centre. With the boost's lag gone, x shows more of its real capacitance (the lag's inductive
+* share had hidden about 150 fF), so the resonance moved down: 2.2 nH brings it back and evens
+* NF at the band edges at ss_hot (3.96 / 3.99 dB at 3.1 / 7 GHz; 2.3 nH 3.87 / 4.00, 2.1 nH
+* 4.07 / 3.97), with S11 -11.2 dB at both edges.
+XL0 rfin gnd blunc_ind l=2.2n
+* Lb: the short link from the boost's output to Cg1's plate, 0.3 nH: with L2 it adds a little
+* series peaking; 1 nH and more lag A (4 nH, the old series peaking alone, lagged it 49 degrees
+* at 3.1 GHz with R2 at 300 ohm).
+XLb d2 y blunc_ind l=0.3n
+* L2: shunt peaking of d2 in R2's feed (n2 to vdd_bst). L2/R2 = 11 ps against R2*C_d2 = 27 ps:
+* A lags 17 / 28 / 37 degrees at 3.1 / 5 / 7 GHz at ss_hot (no L2: 25 / 37 / 47), and |A| holds
+* 2.0 to 7 GHz; 4 nH and more lift |A| at 7 GHz but turn its phase through d2's resonance.
+XL2 n2 vdd_bst blunc_ind l=2.5n
+* L1: shunt peaking of d1. With the wiring budget C_d1 is 142 fF (the follower's input about 72,
+* the plates' wiring 40, M1's drain 17, R1's body): R1*C_d1 = 28 ps against R3*C_d3 = 26 ps, and
+* L1/(R1^2*C_d1) = 1.4 against d3's 1.7. 8 nH keeps v(d1) within 0.45 dB and 7.4 degrees of
+* -v(d3) over the band at ss_hot; 6 nH left 2 dB of gain imbalance at 3.1 GHz, 10 nH 11 degrees.
 XL1 n1 vdd_cg blunc_ind l=8n
 * L3: shunt peaking of d3 (R3 = 69 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
 * wiring), so that v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.

@@ -2,10 +2,13 @@
 * its gate is driven by the boost stage at -A*v(x) through Cg1, so (1+A)*gm1*Rs = 1 matches
 * the input. R1 is the common-gate drain load, shunt-peaked by L1 (n1 to vdd_cg, outside).
 .subckt blunc_cg x y d1 n1 vb_cg g1 vss
-* M1: 18 fingers of 2 um at 0.75 mA (15 x iref), gm1 about 7.5 mS: (1+A)*gm1*Rs near 1 on the
-* drawn core, where A falls to about 2 (with 12 fingers it was 0.8, and v(d1) lost 1.9 dB).
-XM1 d1 g1 x vss sg13_lv_nmos w=36u l=0.13u ng=18
-* Cg1: 1 pF, 30 times M1's gate load (about 60 fF with its Miller share), so v(g1) = 0.97 v(y).
+* M1: 8 fingers of 2 um at 0.8 mA (16 x iref), 100 uA a finger: gm1 6.1 mS at tt (5.5 at
+* ss_hot), (1+A)*gm1*Rs = 0.94 at tt with A about 2. Few fingers at a high density because M1's gate
+* is most of the boost's load: each finger puts about 5.5 fF on g1 (Cgs times 1 + 1/A, Cgd times
+* 1 + h1/A, the drain swinging about three times the gate), so R2 times that load is the boost's
+* lag. 18 fingers lagged A by 49 degrees at 3.1 GHz; 8 fingers, 17.
+XM1 d1 g1 x vss sg13_lv_nmos w=16u l=0.13u ng=8
+* Cg1: 1 pF, 22 times M1's gate load (about 45 fF with its Miller share), so v(g1) = 0.96 v(y).
 XCg1 y g1 cap_cmim w=26u l=26u
 * Rg1: 10 kOhm from the bias line; 30 times |1/(w*Cg1)| at 3.1 GHz, and its noise, seen at M1's
 * gate, cancels with M1's own.
