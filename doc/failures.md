@@ -255,3 +255,44 @@ otherwise.
     r3_off_balance), and one build removed the file that another was reading (.ci/run on a
     clean clone of commit 1c64181: faults 3 of 5, m3_gate_on_bias an error). Fix: the Makefile
     gives each layout build its own TMPDIR, which the library's tempfile honours.
+
+## The redesign for bandwidth and noise
+
+Figures are from the annotated schematic ("the vehicle"): the schematic core from blocks/ with
+every RF transistor written finger by finger as the extraction writes it and the wiring of the
+first drawn core's extraction, each RF net scaled to its budget for the redrawn core (d1, gp, gn
+20 fF; g1 15; g3 70; rfin 40; d3 50; s3 70; the couplings d3-g3, g3-s3, d1-rfin 3 fF), run with
+`signoff sim signoff/blunc.toml BENCH --corner CORNER --schematic`. Checked against the first
+drawn core's own extraction at ss_hot: Sds21 4.563 against 4.574 dB, NF 4.726 against 4.724 dB.
+The vehicle is a measurement for design, never the product's netlist (doc/bandwidth.md).
+
+48. **The old drawing's ground route moved M1's current by 8 %.** Once the core's ground pin
+    was named vss (ngspice takes any node named gnd for its ground, so the 1.155 ohm route had
+    reached no bench, item 46), its 8.7 mV drop under the bias replicas' sources, against M1's
+    source at the macro's ground through L0, read cg +7.8 % on the schematic at tt. Fix: the
+    redrawn core's ground route is budgeted at 0.2 ohm (vehicle runs use 0.2 ohm until it is
+    drawn).
+49. **A bleed fed into d3 damped L3's peaking.** With about 0.4 V across it, its output
+    conductance took h3 at 3.1 GHz from 5.5 to 4.2 and Sds21 at ss_hot to 4.9 to 5.2 dB. Fix: the
+    bleed stays in s3, where the node is the cascode's 1/gm and its output conductance does not
+    matter.
+50. **A wider cascode (360 um) or a wider M3 (324 um) bought no headroom or gain.** The cascode's
+    Vdsat fell 10 mV at the hot corners while d3 gained about 150 fF; M3's gm rose 4 % at ss_hot
+    while C at x rose 35 to 60 fF. Fix: both kept (240 and 288 um).
+51. **The supply-sensing bleed starved M3 and the cascode at ss_cold (about 90 mV each).** Its
+    replica node followed the cascode's Vgs, highest when cold, so the bleed fell to 0.45 mA.
+    Fix: the bleed is a fixed share of M3's current, referenced to one M3 finger on vb_cs;
+    M3's headroom over 30 mismatch samples at ss_cold 101.5 to 141.2 mV (vehicle).
+52. **The boost's lag could not be peaked away in series.** At low frequency A lags by R2 times
+    the whole load on d2, y and g1; Lb (4 nH) only added second-order terms that lifted |A| and
+    added lag: 49 degrees at 3.1 GHz with R2 300 ohm. Fix: less load and less R2 (M1 8 fingers,
+    R2 220 ohm, M2 16 fingers at 1.6 mA) and a shunt-peaking inductor L2 in R2's feed, whose zero
+    at R2/L2 gives back phase; L2 above about 3 nH resonated with d2 near 7 GHz and turned A's
+    phase (4 nH: 13.6 degrees of output imbalance), so 2.5 nH.
+53. **M1's gate load was mostly Cgd times the drain's swing.** d1 swings about three times g1,
+    so each finger put about 5.5 fF on g1. Fix: M1 at 8 fingers and 100 uA a finger; A's lag at
+    3.1 GHz from 49 to 17 degrees at ss_hot; the outputs within 8 degrees and 0.9 dB over the band
+    at all five corners (vehicle).
+54. **Removing the boost's lag made C at x read higher.** The lagging (1+A)*gm1 had an inductive
+    part that hid about 150 fF: row cx went from 412 to 600 to 650 fF and L0's resonance moved
+    down. Fix for the resonance: L0 2.2 nH. The row itself is worked in items below.
