@@ -13,6 +13,8 @@ Vcs   vdd vdd_cs   0
 Vsf   vdd vdd_sf   0
 Vbias vdd vdd_bias 0
 Vref  vdd iref_in  0
-Iref  iref_in iref 50u
+* iref: 50 uA, a parameter so that a run can move it (signoff sim ... --at iref=52.5u).
+.param iref = 50u
+Iref  iref_in iref {iref}
 Cdc_p outp po 1n
 Cdc_n outn pn 1n
