@@ -16,10 +16,12 @@ XL0 rfin gnd blunc_ind l=2.2n
 * series peaking; 1 nH and more lag A (4 nH, the old series peaking alone, lagged it 49 degrees
 * at 3.1 GHz with R2 at 300 ohm).
 XLb d2 y blunc_ind l=0.3n
-* L2: shunt peaking of d2 in R2's feed (n2 to vdd_bst). L2/R2 = 11 ps against R2*C_d2 = 27 ps:
-* A lags 17 / 28 / 37 degrees at 3.1 / 5 / 7 GHz at ss_hot (no L2: 25 / 37 / 47), and |A| holds
-* 2.0 to 7 GHz; 4 nH and more lift |A| at 7 GHz but turn its phase through d2's resonance.
-XL2 n2 vdd_bst blunc_ind l=2.5n
+* L2: shunt peaking of d2 in R2's feed (n2 to vdd_bst). With R2 at 245 ohm, L2/R2 = 12 ps against
+* R2*C_d2 = 31 ps: |A| holds 2.07 / 2.06 at 3.1 / 7 GHz at ss_hot, against 2.03 / 1.91 with 2.5 nH,
+* and the gain imbalance falls from 1.17 to 0.82 dB; 3.5 nH lifts |A| to 2.21 at 7 GHz but takes
+* the phase imbalance to 9.5 degrees at ss_cold, and 4 nH and more turn A's phase through d2's
+* resonance.
+XL2 n2 vdd_bst blunc_ind l=3n
 * L1: shunt peaking of d1. With the wiring budget C_d1 is 142 fF (the follower's input about 72,
 * the plates' wiring 40, M1's drain 17, R1's body): R1*C_d1 = 28 ps against R3*C_d3 = 26 ps, and
 * L1/(R1^2*C_d1) = 1.4 against d3's 1.7. 8 nH keeps v(d1) within 0.45 dB and 7.4 degrees of

@@ -1,5 +1,5 @@
 * blunc_bias: each vb_* is the gate of a replica of its stage's device, at its current density
-* and drain voltage, held by a pmos comparator; stage currents over iref: cg 16, boost 32, cs 132,
+* and drain voltage, held by a pmos comparator; stage currents over iref: cg 15, boost 28, cs 132,
 * sf 48 a side. A stage is re-ratioed on its .param line and its replica lines.
 .subckt blunc_bias iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias vss
 * iu: one nmos unit (4u/8u), iref/12; ia = 2 units; vt: the taps' drop below vdd, the cg stage's
@@ -37,12 +37,12 @@ XMA g g vref vdd_bias sg13_lv_pmos w=64u l=2u ng=2
 XMNA ya iref vss vss sg13_lv_nmos w=8u l=8u ng=2
 XMNAC g vc ya vss sg13_lv_nmos w=4u l=0.5u ng=2
 
-* cg replica: M1 is m1f fingers, 8 at 0.8 mA (icg a finger); x, its source, sits rx above vss
+* cg replica: M1 is m1f fingers, 8 at 0.75 mA (icg a finger); x, its source, sits rx above vss
 * (L0's series resistance, 3.7 ohm at 2.2 nH, and the rfin route).
-.param ncg = 2 m1f = 8 icg = {0.8m/8} rx = 3.8
+.param ncg = 2 m1f = 8 icg = {0.75m/8} rx = 3.8
 XR1T vdd_bias ecg vss rppd w={(wt+6n)*(ncg*icg+iu)/ia-6n} l={lt} b=0
-* M1R: 2 fingers, 200 uA, a quarter of M1 (at M1's 100 uA a finger, 4 fingers would cost
-* 0.2 mA more of the bias supply). One instance a finger, so each draws its own mismatch, as
+* M1R: 2 fingers, 188 uA, a quarter of M1 (at M1's 94 uA a finger, 4 fingers would cost
+* 0.19 mA more of the bias supply). One instance a finger, so each draws its own mismatch, as
 * the drawn fingers do.
 XM1R1 ecg vb_cg s1r vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM1R2 ecg vb_cg s1r vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -55,13 +55,13 @@ XMNBGC vb_cg vc ybg vss sg13_lv_nmos w=2u l=0.5u ng=1
 * CCG: 2 pF, the loop's dominant pole and the line's RF ground.
 XCCG vb_cg vss cap_cmim w=36.5u l=36.5u
 
-* boost replica: M2 is 16 fingers at 1.6 mA, drain dbst below vdd (1.6 mA into R2's 220 ohm,
-* L2's 4.2 ohm and the feed's 8.3 ohm).
-.param nbst = 2 ibst = {1.6m/16} dbst = 0.372
+* boost replica: M2 is 16 fingers at 1.4 mA, drain dbst below vdd (1.4 mA into R2's 245 ohm,
+* L2's 5.1 ohm and the feed's 8.3 ohm).
+.param nbst = 2 ibst = {1.4m/16} dbst = 0.362
 XR2T vdd_bias ebst vss rppd w={(wt+6n)*(nbst*ibst+iu)/ia-6n} l={lt} b=0
 * R2B: the rest of the stage's drop.
 XR2B ebst d2r vss rppd w=1u l={((dbst-vt)/(nbst*ibst) - 70)*(1.006/260)*1u} b=0
-* M2R: 2 fingers, 200 uA, an eighth of M2 at its 100 uA a finger.
+* M2R: 2 fingers, 175 uA, an eighth of M2 at its 87.5 uA a finger.
 XM2R1 d2r vb_bst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM2R2 d2r vb_bst vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMBBST vb_bst g ebst vdd_bias sg13_lv_pmos w=32u l=2u ng=1

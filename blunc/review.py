@@ -16,7 +16,7 @@ Each device group's term of the noise factor is
 so the terms add up to F - 1. Printed as f_<group>_<3g1|5g|7g> for the groups
 below, with f_total_<...> = F - 1 and f_unassigned_<...> for any device no group
 claims (a new device lands there, never nowhere). The m1group is M1 with what
-drives its gate: M2, R2, Lb and M1's gate resistor; its noise cancels only where
+drives its gate: M2, R2, L2 (R2's shunt peaking), Lb and M1's gate resistor; its noise cancels only where
 the input's susceptance is zero (design review R3).
 """
 
@@ -37,6 +37,7 @@ GROUPS = {
     "m2": r"xcore\.xboost\.xm2\.",
     "r2": r"xcore\.xboost\.xr2\.",
     "lb": r"xlb\.",
+    "l2": r"xl2\.",
     "m3": r"xcore\.xcs\.xm3\.",
     "cascode": r"xcore\.xcs\.xm3c\.",
     "r1": r"xcore\.xcg\.xr1\.",
@@ -53,7 +54,7 @@ GROUPS = {
     "bias": r"xcore\.xbias\.",
     "capacitors": r"xcore\.x\w+\.xc\w+\.r1$",
 }
-M1GROUP = ("m1", "m1_gate_r", "m2", "r2", "lb")
+M1GROUP = ("m1", "m1_gate_r", "m2", "r2", "lb", "l2")
 
 # The drawn core, flat: a MOS by its gate net, a resistor by its two ends (either order).
 GATES = {"g1": "m1", "g2": "m2", "g3": "m3", "gp": "followers", "gn": "followers",
