@@ -25,7 +25,9 @@ XL2 n2 vdd_bst blunc_ind l=2.5n
 * L1/(R1^2*C_d1) = 1.4 against d3's 1.7. 8 nH keeps v(d1) within 0.45 dB and 7.4 degrees of
 * -v(d3) over the band at ss_hot; 6 nH left 2 dB of gain imbalance at 3.1 GHz, 10 nH 11 degrees.
 XL1 n1 vdd_cg blunc_ind l=8n
-* L3: shunt peaking of d3 (R3 = 69 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
+* L3: shunt peaking of d3 (R3 = 73 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
 * wiring), so that v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
-XL3 n3 vdd_cs blunc_ind l=3n
+* 3.2 nH lifts v(d3) at 3.1 GHz to v(d1) (gain imbalance at most 0.55 dB at ss_hot, ff_hot and
+* ff_cold; 3 nH left 0.9 dB at ff_cold) for 0.01 of noise factor at 7 GHz; 3.5 nH lost 0.03.
+XL3 n3 vdd_cs blunc_ind l=3.2n
 .ends blunc

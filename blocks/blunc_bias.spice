@@ -1,6 +1,6 @@
 * blunc_bias: each vb_* is the gate of a replica of its stage's device, at its current density
 * and drain voltage, held by a pmos comparator; stage currents over iref: cg 16, boost 32, cs 132,
-* sf 48 a side. A stage is re-ratioed on its .param line and its replica lines.
+* sf 43 a side. A stage is re-ratioed on its .param line and its replica lines.
 .subckt blunc_bias iref vb_cg vb_bst vb_cs vb_cas vb_sf vdd_bias vss
 * iu: one nmos unit (4u/8u), iref/12; ia = 2 units; vt: the taps' drop below vdd, the cg stage's
 * drain drop (0.75 mA into R1 and L1 with its route, about 215 ohm).
@@ -69,15 +69,15 @@ XMNBB ybb iref vss vss sg13_lv_nmos w=4u l=8u ng=1
 XMNBBC vb_bst vc ybb vss sg13_lv_nmos w=2u l=0.5u ng=1
 XCBST vb_bst vss cap_cmim w=36.5u l=36.5u
 
-* cs replica: M3 is 144 fingers at 6.6 mA under M3c (240 um), which carries about 5.0 mA (the
+* cs replica: M3 is 120 fingers at 6.6 mA under M3c (240 um), which carries about 5.0 mA (the
 * bleed takes the rest) into R3 and L3 (74 ohm): d3 sits dcs below vdd, jcas is M3c's current
 * a metre. ncsc: the cascode replica's fingers, near 2 um each.
-.param ncs = 4 ics = {6.6m/144} dcs = 0.41 jcas = {5.0m/240u} ncsc = 3
+.param ncs = 4 ics = {6.6m/120} dcs = 0.43 jcas = {5.0m/240u} ncsc = 3
 XR3T vdd_bias ecs vss rppd w={(wt+6n)*(ncs*ics+iu)/ia-6n} l={lt} b=0
 XR3B ecs d3r vss rppd w=1u l={((dcs-vt)/(ncs*ics) - 70)*(1.006/260)*1u} b=0
 * M3CR: cascode replica at M3c's density (fingers on the 10 nm grid), so M3R's drain sits at M3's.
 XM3CR d3r vb_cas s3r vss sg13_lv_nmos w={ncsc*10n*floor(ncs*ics/jcas/ncsc/10n+0.5)} l=0.13u ng={ncsc}
-* M3R: 4 fingers, 183 uA.
+* M3R: 4 fingers, 220 uA.
 XM3R1 s3r vb_cs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM3R2 s3r vb_cs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XM3R3 s3r vb_cs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -112,15 +112,15 @@ XRQV4 rq3 q vss rppd w=0.5u l=18.3u b=0
 * CCAS: 2 pF; M3c's gate has no resistor of its own, this is its RF ground.
 XCCAS vb_cas vss cap_cmim w=36.5u l=36.5u
 
-* sf replica: each sink is 48 fingers (L = 0.26 um) at 2.4 mA under a follower of 40 fingers
+* sf replica: each sink is 48 fingers (L = 0.26 um) at 2.15 mA under a follower of 40 fingers
 * (ifol a finger); the follower replica runs nfr fingers, near nsf*isf/ifol, at the follower's
-* density. One sink finger costs 50 uA.
-.param nsf = 4 isf = {2.4m/48} ifol = {2.4m/40} nfr = 5
+* density. One sink finger costs 45 uA.
+.param nsf = 4 isf = {2.15m/48} ifol = {2.15m/40} nfr = 5
 XR4T vdd_bias esf vss rppd w={(wt+6n)*(nsf*isf+iu)/ia-6n} l={lt} b=0
 * MFR: follower replica, gate at vdd_bias: its source sits at vdd - Vgs(follower), the sinks'
 * drain voltage at every corner.
 XMFR esf vdd_bias sfr vss sg13_lv_nmos w={nfr*10n*floor(2u*nsf*isf/ifol/nfr/10n+0.5)} l=0.13u ng={nfr}
-* MSR: 4 sink fingers at the sinks' L, 200 uA.
+* MSR: 4 sink fingers at the sinks' L, 179 uA.
 XMSR1 sfr vb_sf vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR2 sfr vb_sf vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 XMSR3 sfr vb_sf vss vss sg13_lv_nmos w=2u l=0.26u ng=1

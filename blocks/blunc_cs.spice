@@ -8,10 +8,11 @@
 * mirrors' output conductance lifts it to 2.7 mA at tt and 3.3 mA at ff_cold.
 .subckt blunc_cs x d3 n3 vb_cs vb_cas vdd_cs g3 s3 gnd_cs vss
 * M3: source on gnd_cs, its own return (its route resistance is put back outside the core),
-* body on the substrate's vss. 144 fingers of 2 um at 6.6 mA, about 65 mS; its noise term gamma/(k^2*gm3*Rs) wants
-* it wide, but its input is most of C at x (about 0.6 pF at 180 fingers), and C at x sets
-* M1's uncancelled residual at the band edges: 144 fingers gave 0.2 dB less NF at ss_hot.
-XM3 s3 g3 gnd_cs vss sg13_lv_nmos w=288u l=0.13u ng=144
+* body on the substrate's vss. 120 fingers of 2 um at 6.6 mA, about 56 mS at ss_hot; its noise
+* term gamma/(k^2*gm3*Rs) wants it wide, but its input through Cb3 is nearly all of C at x
+* (about 570 fF of 650 at 144 fingers, ff_cold): 120 fingers take 85 fF off C at x for 7 % of
+* gm3 (144 fingers: 651 fF at ff_cold; 124: 582 fF).
+XM3 s3 g3 gnd_cs vss sg13_lv_nmos w=240u l=0.13u ng=120
 * M3c: cascode; its source admittance (gm3c 44 to 52 mS, the bleed's share taken) holds M3's
 * Miller factor near 2,
 * two thirds of M3's width to keep d3's capacitance down (wider lags h3 at 7 GHz).
@@ -22,21 +23,22 @@ XM3c d3 vb_cas s3 vss sg13_lv_nmos w=240u l=0.13u ng=120
 XCb3 x g3 cap_cmim w=57u l=56u
 * Rg3: 10 kOhm; it shunts x through Cb3, a noise term of about Rs/Rg3 = 0.005.
 XRg3 vb_cs g3 vss rppd w=0.5u l=19u b=0
-* R3: 69 ohm, so k*gm3*R3 is near R1/Rs = 4. Width 10 um, as R1.
-XR3 d3 n3 vss rppd w=10u l=2.41u b=0
-* XBC: one finger of M3 on vb_cs, 1/144 of I3 (42 to 45 uA): the bleed's reference, which
+* R3: 73 ohm, so k*gm3*R3 is near R1/Rs = 4 with the narrower M3 (69 ohm left v(d3) 1.1 dB
+* under v(d1) at 3.1 GHz at ff_cold; 77 ohm left the cascode 108 mV at ff_hot). Width 10 um, as R1.
+XR3 d3 n3 vss rppd w=10u l=2.56u b=0
+* XBC: one finger of M3 on vb_cs, 1/120 of I3 (52 to 56 uA): the bleed's reference, which
 * follows M3's current and not the supply; a supply-sensing bleed fell to 0.45 mA at ss_cold,
 * where M3 and the cascode had 90 mV each.
 XBC kc vb_cs vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * XBK: one cascode finger on vb_cas, so that XBC's drain sits near s3, as M3's does.
 XBK kp vb_cas kc vss sg13_lv_nmos w=2u l=0.13u ng=1
-* XBPA, XBPA2: pmos mirror of XBC's current (43 uA), 2 : 1 by width; L = 1 um for matching at uA.
+* XBPA, XBPA2: pmos mirror of XBC's current (54 uA), 2 : 1 by width; L = 1 um for matching at uA.
 XBPA kp kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2
 XBPA2 kn kp vdd_cs vdd_cs sg13_lv_pmos w=5u l=1u ng=1
-* XBN1, XBN2: nmos mirror, 1.75 by width, into the bleed's reference diode: 21 to 27 uA at
-* 1.08 V, so the bleed lifts d3 to 0.68 to 0.70 V; less left the cascode under 105 mV at ff_hot.
+* XBN1, XBN2: nmos mirror, 1.5 by width (1.75 when XBC was 1/144 of I3), into the bleed's
+* reference diode: 21 to 27 uA at 1.08 V, so the bleed lifts d3 to 0.68 to 0.70 V; less left the cascode under 105 mV at ff_hot.
 XBN1 kn kn vss vss sg13_lv_nmos w=8u l=0.3u ng=4
-XBN2 bd kn vss vss sg13_lv_nmos w=14u l=0.3u ng=7
+XBN2 bd kn vss vss sg13_lv_nmos w=12u l=0.3u ng=6
 * XBPD, XBRD: reference diode of XBP, 1/96 of it, with 96 times its source resistor.
 XBPD bd bd bds bds sg13_lv_pmos w=1u l=0.3u ng=1
 XBRD vdd_cs bds vss rppd w=1u l=28.5u b=0

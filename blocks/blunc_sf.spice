@@ -20,17 +20,24 @@ XCSN d3 gn cap_cmim w=36.5u l=36.5u
 * 225/20k of R1's (about 0.003 of noise factor a side); corner with Csf 4 MHz.
 XRGP gp vdd_sf vss rppd w=0.5u l=38.6u b=0
 XRGN gn vdd_sf vss rppd w=0.5u l=38.6u b=0
-* Sinks: 48 fingers of 2 um at L = 0.26 um, 2.4 mA each at tt: long enough that the bias
-* block's four replica fingers (50 uA each) have four times the area of 0.13 um ones, wide
-* enough for 110 mV beyond Vdsat at ss_hot under the smaller followers' outputs.
+* Sinks: 48 fingers of 2 um at L = 0.26 um, 2.15 mA each at tt (2.4 mA cost 0.5 mW more for
+* 0.01 of noise factor at 7 GHz): long enough that the bias block's four replica fingers have
+* four times the area of 0.13 um ones, wide enough for 110 mV beyond Vdsat at ss_hot under the
+* smaller followers' outputs. A degenerated sink loses there: the outputs leave it 0.24 V in
+* all, so the resistor gets under 0.1 V and gm*R stays near 1 (96 fingers over 30 ohm: 22 % less
+* sink noise, 78 mV of headroom).
 XMSP outp sbp vss vss sg13_lv_nmos w=96u l=0.26u ng=48
 XMSN outn sbn vss vss sg13_lv_nmos w=96u l=0.26u ng=48
 * Rb: 9.4 kohm from vb_sf; with Cb a 32 MHz low-pass that takes Rb's and the bias line's
 * noise off the sink gate at RF.
 XRBP vb_sf sbp vss rppd w=0.5u l=18u b=0
 XRBN vb_sf sbn vss rppd w=0.5u l=18u b=0
-* Cb: 18 x 18 um, 0.49 pF. Against the sink's own 40 fF alone, Rb's noise at 5 GHz would
-* match the sink's channel noise; Cb also holds the gate still against the drain's swing.
-XCBP sbp vss cap_cmim w=18u l=18u
-XCBN sbn vss cap_cmim w=18u l=18u
+* Cb: 10 x 10 um, 0.15 pF, from each sink's gate to the other output, not to ground: each sink
+* then pulls on its output in antiphase with its follower, which adds the sink's gm to the
+* differential gain (Sds21 up 0.5 to 0.9 dB at every corner) and takes the common part off the
+* gain imbalance, while the noise, all of it at the outputs, rises with the gain and NF stays.
+* With Rb a 70 MHz low-pass for the bias line. 18 x 18 um (0.49 pF) gave 1.4 dB but mu 1.09 at
+* 20 GHz, where the outputs' impedance turns reactive; 10 x 10 um keeps mu at 1.23.
+XCBP sbp outn cap_cmim w=10u l=10u
+XCBN sbn outp cap_cmim w=10u l=10u
 .ends blunc_sf
