@@ -234,7 +234,7 @@ def on_wire(wire, p):
                for a, b in zip(wire["pts"], wire["pts"][1:]))
 
 
-def strap(net, layer, width, pts, port=None, pad=0.0):
+def strap(net, layer, width, pts, port=None, pad=0.0, link=True):
     """A strap of width um on layer through pts (a corner added where two points differ in both
     x and y: along x first); at each end, the via stack down or up to the shapes of its net found
     there. port: a label and pin shape at the first point."""
@@ -247,14 +247,15 @@ def strap(net, layer, width, pts, port=None, pad=0.0):
     for a, b in zip(path, path[1:]):
         draw(layer, pya.Box(min(a.x, b.x) - w // 2, min(a.y, b.y) - w // 2, max(a.x, b.x) + w // 2, max(a.y, b.y) + w // 2), net)
     WIRES.append({"net": net, "layer": layer, "width": w, "pts": path})
-    for k, end in enumerate((path[0], path[-1])):   # the first end tries pins first, the last wires
+    for k, end in enumerate((path[0], path[-1]) if link else ()):   # the first end tries pins first, the last wires
         h = max(w, nm(pad)) // 2
         sq = pya.Box(end.x - h, end.y - h, end.x + h, end.y + h)
         same = [n for n, (pl, pb, pn) in PIN.items() if pn == net and pl == layer and pb.contains(end)]
-        if same:   # on a pin of its own layer
-            DEVPINS.setdefault(net, {}).setdefault(same[0].split(".")[0], []).append((layer, end.x, end.y))
-            continue
         wires = [wi for wi in WIRES[:-1] if wi["net"] == net and wi["layer"] != layer and on_wire(wi, end)]
+        if same:   # on a pin of its own layer (and, at the last end, on a wire of another)
+            DEVPINS.setdefault(net, {}).setdefault(same[0].split(".")[0], []).append((layer, end.x, end.y))
+            if k == 0 or not wires:
+                continue
         pins = [(n, pl, pb) for n, (pl, pb, pn) in PIN.items() if pn == net and pl != layer and pb.contains(end) and not (
             pl == "TopMetal1" and METALS.index(layer) < 4 or pl == "Metal5" and METALS.index(layer) < 3)]
         for kind in ("pin", "wire") if k == 0 or not wires else ("wire",):
@@ -349,10 +350,10 @@ def check():
 
 # Finger counts of the RF devices: each is one number, and each row grows in one direction with it
 # (M3 and M3c in four pieces, two a row, east; M1 north; M2, the followers and the sinks east).
-NG = {"M1": 18, "M2": 24, "M3": 144, "M3c": 120, "MF": 40, "MS": 48}
-X0, YB = 64.0, 9.6     # the cancelling stage's south-west corner (M3b1) and Csf-'s x below
+NG = {"M1": 8, "M2": 16, "M3": 120, "M3c": 120, "MF": 40, "MS": 48}
+X0, YB = 70.12, 9.6     # the cancelling stage's south-west corner (M3b1) and Csf-'s x below
 TOPY = 199.0           # the north edge
-XV = 0.0               # the vss trunk (set by sf)
+XV = XS = 0.0         # the vss trunk and the sink gates' feeds (set by sf)
 
 
 def rf():
@@ -395,10 +396,11 @@ def rf():
     for r, n in (("M3b2", "s3"), ("M3a2", "s3"), ("M3cb2", "d3"), ("M3ca2", "d3")):
         strap(n, "Metal2", 0.5, [(r + ".d.r", r + ".d"), (xs + 0.3 if n == "s3" else xd + 0.5, r + ".d")])
     strap("s3", "Metal4", 1.0, [(xs, "M3b2.d"), (xs, "M3a2.d")])
+    for r, n in (("M3b", "s3"), ("M3a", "s3"), ("M3cb", "d3"), ("M3ca", "d3")):   # the two columns' buses joined
+        strap(n, "Metal2", 0.5, [(r + "1.d.r-0.3", r + "1.d"), (r + "2.d.l+0.3", r + "1.d")])
     strap("d3", "Metal3", 1.5, [(xd, "M3cb2.d"), (xd, "M3ca2.d")])
-    place("R3", res(10, 2.41, 1.0), X0 + 2, 1.9, "MX", nets={"a": "d3", "b": "n3"})
-    for dx in (-3, 0, 3):
-        strap("d3", "Metal2", 0.5, [(f"R3.a+{dx}" if dx >= 0 else f"R3.a-{-dx}", "R3.a"), (f"R3.a+{dx}" if dx >= 0 else f"R3.a-{-dx}", "M3cb1.d")])
+    place("R3", res(10, 2.56, 1.0), X0 + 2, 1.9, "MX", nets={"a": "d3", "b": "n3"})
+    draw("Metal2", pya.Box(coord("R3.a.l", 0), coord("R3.a.t", 1), coord("R3.a.r", 0), coord("M3cb1.d.b", 1)), "d3")   # R3 abuts the drain bus
     strap("n3", "TopMetal1", 3.0, [(1.5, "R3.b"), ("R3.b", "R3.b")], port="n3", pad=3.0)
     xc = xd + 3.2
     place("Csfn", mim(36.5, 36.5), xc, 1, nets={"top": "d3", "bot": "gn"})
@@ -412,17 +414,17 @@ def sf(cx):
     head out east; outputs east, vdd_sf up the east edge."""
     mf, ms = mos("nmos", 2 * NG["MF"], 0.13, NG["MF"], ear=1.5), mos("nmos", 2 * NG["MS"], 0.26, NG["MS"], ear=0.5)
     w, ws, hf = mf.cell.bbox().width() / 1000, ms.cell.bbox().width() / 1000, mf.cell.bbox().height() / 1000
-    global XV
-    xw = cx + 18.85 + 4.7   # vdd_sf up the east edge, vss beside it
-    XV = xw + 6.7
+    global XV, XS
+    xw = cx + 35.5   # vdd_sf up the east edge, vss beside it; the sinks' coupling caps between
+    XV, XS = xw + 6.7, cx + 25
     place("MFN", mf, cx - w / 2, 37.1 - hf, "MX", {"g": "gn", "s": "outn", "d": "vdd_sf"})
     place("MSN", ms, cx - ws / 2, 39.3, "MX", {"g": "sbn", "s": "vss", "d": "outn"})
     rel("MSP", ms, "MSN", "over", "R0", {"g": "sbp", "s": "vss", "d": "outp"})
     place("Csfp", mim(36.5, 36.5), cx - 18.85, edge("MSP", "t") + 1.2, nets={"top": "d1", "bot": "gp"})
     place("MFP", mf, cx - w / 2, edge("MSP", "t") + 2.0, "R0", {"g": "gp", "s": "outp", "d": "vdd_sf"})
+    strap("vss", "TopMetal1", 6.0, [(xw + 6.7, 3.0), (xw + 6.7, TOPY - 2)], port="vss")
     for k, y in enumerate((edge("MFN", "t") + 0.5, edge("MSP", "t") + 0.5)):   # substrate ties beside the sinks
         place(f"TS{k}", tap("ptap1", ws, 0.78), cx - ws / 2, y, nets={"t": "vss"})
-        strap("vss", "Metal2", 0.4, [(f"TS{k}.t.r-0.5", f"TS{k}.t"), (xw + 6.7, f"TS{k}.t")], pad=3.0)
     for f, c, n in (("MFN", "Csfn", "gn"), ("MFP", "Csfp", "gp")):
         riser(n, f + ".gl", c + ".bot")
         riser(n, f + ".gr", c + ".bot")
@@ -439,9 +441,21 @@ def sf(cx):
         strap("vdd_sf", "Metal3", 1.0, [(r + ".b", r + ".b"), (xw, r + ".b")], pad=2.0)
     for f in ("MFN", "MFP"):
         strap("vdd_sf", "Metal2", 0.5, [(f + ".d.r-0.5", f + ".d"), (xw, f + ".d")], pad=2.0)
-    strap("vss", "TopMetal1", 6.0, [(xw + 6.7, 3.0), (xw + 6.7, TOPY - 2)], port="vss")
+    # Cb: each sink's gate to the other output, beside its own sink (CBN under, CBP over), each
+    # plate's lead clear of the other's; sbp's bias feed comes down over CBP, sbn's beside it.
+    place("CBN", mim(10, 10), cx + 20, 25.5, nets={"top": "sbn", "bot": "outp"})
+    place("CBP", mim(10, 10), cx + 20, 50.0, nets={"top": "sbp", "bot": "outn"})
+    for n, s, p, q, leg in (("sbn", "MSN", (cx + 30, 31), (cx + 30, 39), cx + 32.5), ("sbp", "MSP", (cx + 25, 56), (cx + 25, 48.3), cx + 25)):
+        strap(n, "Metal4", 0.5, [(leg, s + ".gr"), (leg, 162 if n == "sbp" else 182)])
+        strap(n, "Metal3", 0.5, [(leg, s + ".gr"), s + ".gr"])
+        strap(n, "Metal4", 0.5, [q, (q[0], s + ".gr")])
+        strap(n, "TopMetal1", 2.0, [p, q], pad=2.0)
+    strap("outp", "Metal4", 1.0, [(cx + 22, 31), (cx + 22, "MSP.d")])
+    strap("outn", "Metal4", 1.0, [(cx + 28, 56), (cx + 28, "MSN.d")])
     strap("vss", "Metal2", 0.5, [("RG3s.t.r-0.5", "RG3s.t"), (xw + 6.7, "RG3s.t")], pad=3.0)
     strap("vss", "Metal3", 2.0, [("MSN.s.l+0.5", "MSN.s"), (xw + 6.7, "MSN.s")], pad=3.0)
+    for k in range(2):   # the sinks' ties up to their source strap, east of the vdd_sf trunk
+        strap("vss", "Metal2", 0.4, [(f"TS{k}.t.r-0.5", f"TS{k}.t"), (xw + 2.7, f"TS{k}.t"), (xw + 2.7, "MSN.s")])
 
 
 def inputs():
@@ -456,8 +470,8 @@ def inputs():
     for e in ("M1.gl", "M1.gr"):   # g1: Cg1's plate out over M1's ears
         strap("g1", "Metal5", 1.5, [(96.5, e), (e, e)])
     strap("rfin", "Metal2", 0.5, [("M1.s", "M1.s.b"), ("M1.s", 63.5)], pad=3.0)
-    place("R1", res(10, 7.51, 1.0), edge("M1", "r") + 0.5, 69.1, nets={"a": "d1", "b": "n1"})
-    strap("d1", "Metal2", 0.5, [("M1.d", "R1.a"), ("R1.a.l+0.6", "R1.a")])
+    place("R1", res(5, 3.622, 1.0), edge("M1", "r") + 0.5, 69.1, nets={"a": "d1", "b": "n1"})
+    strap("d1", "Metal2", 0.5, ["M1.d", ("M1.d", "R1.a"), ("R1.a.l+0.6", "R1.a")])
     ring("RG1", 97.6, 67.5, edge("R1", "r") + 1.1, edge("M1", "t") + 1.6)
     strap("d1", "TopMetal1", 2.0, [("R1.a.r-1.2", "R1.a"), ("Csfp.top.l+1.5", "R1.a")], pad=2.0)
     strap("n1", "TopMetal1", 3.0, [(1.5, 101.6), ("R1.b.l+1.5", 101.6), ("R1.b.l+1.5", "R1.b")], port="n1", pad=3.0)
@@ -466,7 +480,7 @@ def inputs():
     ring("RG2", 41.4, 86.9, edge("M2", "r") + 1.6, edge("M2", "t") + 1.6)
     riser("g2", "M2.gl", "Cb2.bot")
     riser("g2", "M2.gr", "Cb2.bot")
-    place("R2", res(4, 4.35, 1.0), 34.5, 80.5, nets={"a": "vdd_bst", "b": "d2"})
+    place("R2", res(4, 3.505, 1.0), 34.5, 80.5, nets={"a": "vdd_bst", "b": "d2"})
     strap("d2", "Metal2", 0.5, [("M2.d.l+0.3", "M2.d"), (40.3, "M2.d")])
     strap("d2", "Metal3", 1.0, [(1.5, "M2.d"), (40.3, "M2.d")], port="d2", pad=1.0)
     strap("d2", "Metal3", 1.0, ["R2.b", ("R2.b", "M2.d")])
@@ -504,16 +518,16 @@ MNBBC n 2 0.5 1 R0 ^MNBB - vb_bst vc ybb
 MNBCC n 2 0.5 1 R0 ^MNBC - vb_cs vc ybc
 MNBFC n 2 0.5 1 R0 ^MNBF - vb_sf vc ybf
 TB1 s 108 0.78 R0 10 132.2 vss
-M1R n 8 0.13 4 R0 10 134 ecg vb_cg s1r
-R1S r 20 1.36 R0 +1 134 s1r vss
-M2R n 8 0.13 4 R0 +2 134 d2r vb_bst vss
-M3R n 8 0.13 4 R0 +2 134 s3r vb_cs vss
-M3CR n 8.79 0.13 3 R0 +2 134 d3r vb_cas s3r
+M1R n 4 0.13 2 R0 10 134 ecg vb_cg s1r
+R1S r 20 0.9 R0 +1 134 s1r vss
+M2R n 4 0.13 2 R0 +2 134 d2r vb_bst vss
+M3R n 8 0.13 4 R0 43.08 134 s3r vb_cs vss
+M3CR n 10.56 0.13 3 R0 +2 134 d3r vb_cas s3r
 MSR n 8 0.26 4 R0 +2 134 sfr vb_sf vss
 MFR n 6.65 0.13 5 R0 +2 134 esf vdd_bias sfr
 MCD n 2 0.13 1 R0 +2 134 wcd vb_cas q
-R2B r 1 3.5 R90 +2 134 ebst d2r
-R3B r 1 4.9 R90 +2 134 ecs d3r
+R2B r 1 4.08 R90 70.69 134 ebst d2r
+R3B r 1 4.39 R90 +2 134 ecs d3r
 RQ r 1 22.4 R90 10 141 q vss
 RQV1 r 0.5 18.3 R270 10 144 vdd_bias rq1
 RQV2 r 0.5 18.3 R270 31 144 rq1 rq2
@@ -535,17 +549,15 @@ MBCS p 32 2 1 R0 +0.8 153 vb_cs g ecs
 MBSF p 32 2 1 R0 +0.8 153 vb_sf g esf
 NTN t 82 1 R0 10 187.5 vdd_bias
 RT r 0.5 38.26 R0 95 152 vdd_bias vref
-R1T r 10.37 38.26 R0 +1 152 vdd_bias ecg
-R2T r 12.39 38.26 R0 +1 152 vdd_bias ebst
-R3T r 11.38 38.26 R0 +1 152 vdd_bias ecs
-R4T r 12.39 38.26 R0 +1 152 vdd_bias esf
+R1T r 11.63 38.26 R0 +1 152 vdd_bias ecg
+R2T r 10.87 38.26 R0 +1 152 vdd_bias ebst
+R3T r 13.61 38.26 R0 +1 152 vdd_bias ecs
+R4T r 11.13 38.26 R0 +1 152 vdd_bias esf
 CCG c 36.5 36.5 R0 10 106 vb_cg vss
 CBST c 36.5 36.5 R0 50 106 vb_bst vss
 CCS c 36.5 36.5 R0 90 106 vb_cs vss
 CCAS c 36.5 36.5 R0 10 153 vb_cas vss
 CSF c 36.5 36.5 R0 50 153 vb_sf vss
-CBP c 18 18 R0 90 153 sbp vss
-CBN c 18 18 R0 90 173 sbn vss
 BP p 96 0.3 32 MX 85.3 26.2 s3 bg bs
 NTP t 22 1 R0 86 31.7 bs
 BRS r 10 2.7 MX 97 33.4 vdd_cs bs
@@ -556,7 +568,7 @@ TBL s 24 0.78 R0 62 39.8 vss
 BC n 2 0.13 1 R0 62 42.1 kc vb_cs vss
 BK n 2 0.13 1 MX +1 42.1 kp vb_cas kc
 BN1 n 8 0.3 4 R0 +1 42.1 kn kn vss
-BN2 n 14 0.3 7 R0 +1 42.1 bd kn vss
+BN2 n 12 0.3 6 R0 +1 42.1 bd kn vss
 BPA p 10 1 2 R0 62 49.6 kp kp vdd_cs
 BPA2 p 5 1 1 R0 +0.8 49.6 kn kp vdd_cs
 NTA t 1 5 R0 +0.8 49.6 vdd_cs
@@ -595,16 +607,15 @@ vss @103.2 M2 MNRa.s MNRb.s MNRc.s TB0.t>5 XV,0
 vss @115.6 M2 MNP.s MNQ.s MNA.s MNBG.s MNBB.s MNBC.s MNBF.s MVC.s XV,0
 vss @133.0 M2 M2R.s M3R.s MSR.s TB1.t XV,0
 vss @133.0 M4 R1S.b RQ.b
-vss @189.6 M4 XV,0
+vss @189.6 M4 13,0 XV,0
 vss via 15,133 Metal3 Metal5
 vss via 53,133 Metal3 Metal5
 vss via 93,133 Metal3 Metal5
 vss via 13,189.6 Metal3 Metal5
 vss via 52,189.6 Metal3 Metal5
 vss via 92,189.6 Metal3 Metal5
-vss Metal4 1 92,171.2 92,188
-vss Metal4 1 M2.s M2.s,103.2
 vss Metal2 0.5 M2.s M2.s,RG2n.t
+vss Metal4 1 M2.s M2.s,103.2
 vss Metal4 1 RG1n.t RG1n.t,103.2
 vss @41.2 M2 BC.s BN1.s BN2.s TBL.t 84,0
 vss Metal4 1 84,41.2 84,RG3n.t
@@ -626,7 +637,7 @@ vref @193.5 M4 MA.s>0.5
 g @188 M2 MA.gl MA.d MBCG.gl MBBST.gl MBCS.gl MBSF.gl
 g @188 M4 MNAC.d
 vdd_bias @152.2 M2 MPD.s MPQ.s MPVC.s MPCAS.s RT.a R1T.a R2T.a R3T.a R4T.a NTS.t
-vdd_bias @152.2 M4 MFR.gl NTN.t RQV1.a
+vdd_bias @152.2 M4 MFR.gl NTN.t>35 RQV1.a
 vdd_bias Metal4 1.5 60,197.5 60,152.2 !
 ecg @194.3 M2 R1T.b
 ecg @194.3 M4 MBCG.s M1R.d
@@ -645,11 +656,12 @@ vb_bst island 70,142 70,145.3 70,128.6
 vb_sf @129.4 M2 MNBFC.d MSR.gl
 vb_sf @129.4 M4 MBSF.d RBP.a RBN.a
 vb_sf island 79.1,189.5 79.1,192.3 79.1,180
-vb_cs @130.2 M2 MNBCC.d M3R.gl 6,0
+vb_cs @130.2 M2 MNBCC.d M3R.gl 6,0 115,0
 vb_cs @130.2 M4 MBCS.d
 vb_cs island 115,142 115,145.3 115,130.2
 vb_cs Metal4 0.8 6,130.2 6,Rg3.a
 vb_cs Metal3 0.5 6,Rg3.a 62.25,Rg3.a
+vb_cs Metal3 0.5 Rg3.a 6,Rg3.a
 vb_cs Metal4 0.8 62.25,Rg3.a BC.gl
 vb_cas @131.4 M2 M3CR.gl MCD.gl 4.5,0
 vb_cas @131.4 M4 RW1.a MPCAS.d
@@ -670,16 +682,10 @@ q @143.2 M4 MCD.s
 rq1 Metal2 0.4 RQV1.b RQV2.a
 rq2 Metal2 0.4 RQV2.b RQV3.a
 rq3 Metal2 0.4 RQV3.b RQV4.a
-sbp island 107.5,162 110.8,162 110.8,161
-sbp Metal3 0.5 110.8,162 154,162
 sbp Metal4 0.5 RBP.b RBP.b,162
-sbp Metal4 0.5 154,162 154,MSP.gr
-sbp Metal3 0.5 154,MSP.gr MSP.gr
-sbn island 107.5,182 110.8,182 110.8,181
-sbn Metal3 0.5 110.8,182 155,182
+sbp Metal3 0.5 RBP.b,162 XS,162
 sbn Metal4 0.5 RBN.b RBN.b,182
-sbn Metal4 0.5 155,182 155,MSN.gr
-sbn Metal3 0.5 155,MSN.gr MSN.gr
+sbn Metal3 0.5 RBN.b,182 XN,182
 vdd_bst Metal3 1 R2.a 3,R2.a
 vdd_bst Metal4 1 3,197.5 3,R2.a !
 vdd_cs Metal4 1 7.5,197.5 7.5,66.2 !
@@ -689,6 +695,7 @@ vdd_cs Metal4 0.5 68.26,66.2 BPA2.s
 vdd_cs Metal4 0.5 72.08,66.2 NTA.t
 vdd_cs Metal4 0.8 91.39,66.2 BRD.a
 vdd_cs Metal3 0.5 91.39,37 98.2,37
+vdd_cs Metal4 0.8 96.5,37 96.5,45
 kc Metal2 0.3 BC.d BK.s
 kp @47.0 M2 BPA.gl BPA2.gl
 kp @47.0 M4 BK.d
@@ -703,16 +710,25 @@ bds Metal4 0.5 NTD.t NTD.t,35.2 BRD.b
 bg Metal3 0.5 BRF.b 61,BRF.b 61,32.8 BP.gl,32.8 BP.gl
 bg island 107.8,41 107.8,38 BP.gr,38 BP.gr
 bs Metal2 0.5 BRS.b BRS.b,BP.s
-bs Metal2 0.5 NTP.t-3 NTP.t-3,BP.s
+bs Metal2 0.5 NTP.t-3,NTP.t NTP.t-3,BP.s
 s3 Metal4 1 110.12,M3a2.d 110.12,BP.d BP.d.r-0.5,BP.d
 """
 
 
 def routes(text):
-    for line in text.strip().replace("XV", f"{XV:g}").splitlines():
-        w = line.split()
+    lines = [line.split() for line in text.strip().replace("XV", f"{XV:g}").replace("XS", f"{XS:g}").replace("XN", f"{XS + 7.5:g}").splitlines()]
+    span = {}   # '@Y' lines: one Metal3 track a net and y, over all its drops and ends
+    for w in (w for w in lines if w[1].startswith("@")):
+        xs = [coord(q.split(">")[0], 0) / 1000 + (float(q.split(">")[1]) if ">" in q else 0.0) for q in w[3:] if "," not in q]
+        xs += [float(q.split(",")[0]) for q in w[3:] if "," in q]
+        lo, hi, end = span.get((w[0], w[1]), (1e9, -1e9, False))
+        span[(w[0], w[1])] = (min(lo, *xs), max(hi, *xs), end or any("," in q for q in w[3:]))
+    for (net, y), (lo, hi, end) in span.items():
+        strap(net, "Metal3", 0.5, [(lo, float(y[1:])), (hi, float(y[1:]))], pad=2.0 if end else 0.0, link=end)
+    for w in lines:
         net, port = w[0], w[-1] == "!"
         w = w[:-1] if port else w
+        pts = [tuple(float(v) if v[0].isdigit() else v for v in q.split(",")) if "," in q else q for q in w[3:]]
         if w[1] == "island":   # a MIM's top plate out on TopMetal1 to a stack down to Metal4 there
             pts = [tuple(float(v) if v[0].isdigit() else v for v in q.split(",")) if "," in q else q for q in w[2:]]
             strap(net, "Metal4", 0.5, pts[1:])
@@ -721,17 +737,12 @@ def routes(text):
             x, y = (float(v) for v in w[2].split(","))
             stack(net, pya.Box(nm(x - 0.5), nm(y - 0.5), nm(x + 0.5), nm(y + 0.5)), w[3], w[4])
         elif w[1].startswith("@"):
-            y, drop = float(w[1][1:]), {"M2": "Metal2", "M4": "Metal4"}[w[2]]
-            pins = [(q.split(">")[0], float(q.split(">")[1]) if ">" in q else 0.0) for q in w[3:] if "," not in q]
-            ends = [float(q.split(",")[0]) for q in w[3:] if "," in q]
-            xs = [coord(q, 0) / 1000 + dx for q, dx in pins] + ends
-            if drop == "Metal2" or not any(wi["net"] == net and wi["layer"] == "Metal3" and on_wire(wi, point((xs[0], y))) for wi in WIRES):
-                strap(net, "Metal3", 0.5, [(min(xs), y), (max(xs), y)], pad=2.0 if ends else 0.0)
-            for q, dx in pins:
-                strap(net, drop, 0.5, [(coord(q, 0) / 1000 + dx, q), (coord(q, 0) / 1000 + dx, y)])
+            for q in (q for q in w[3:] if "," not in q):
+                x = coord(q.split(">")[0], 0) / 1000 + (float(q.split(">")[1]) if ">" in q else 0.0)
+                strap(net, {"M2": "Metal2", "M4": "Metal4"}[w[2]], 0.5, [(x, q.split(">")[0]), (x, float(w[1][1:]))])
         else:
-            pts = [tuple(float(v) if v[0].isdigit() else v for v in q.split(",")) if "," in q else q for q in w[3:]]
             strap(net, w[1], float(w[2]), pts, port=net if port else None, pad=2.0 if w[1] == "TopMetal1" else 0.0)
+
 
 def main(argv):
     out = Path(argv[argv.index("-o") + 1]) if "-o" in argv else ROOT / "build/layout/blunc_core.gds"
