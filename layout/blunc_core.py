@@ -252,8 +252,9 @@ def strap(net, layer, width, pts, port=None, pad=0.0, link=True):
         sq = pya.Box(end.x - h, end.y - h, end.x + h, end.y + h)
         same = [n for n, (pl, pb, pn) in PIN.items() if pn == net and pl == layer and pb.contains(end)]
         wires = [wi for wi in WIRES[:-1] if wi["net"] == net and wi["layer"] != layer and on_wire(wi, end)]
-        if same:   # on a pin of its own layer (and, at the last end, on a wire of another)
-            DEVPINS.setdefault(net, {}).setdefault(same[0].split(".")[0], []).append((layer, end.x, end.y))
+        if same:   # on a pin of its own layer (and, at the last end, on a wire of another); a port is no pin
+            if not (port and k == 0):
+                DEVPINS.setdefault(net, {}).setdefault(same[0].split(".")[0], []).append((layer, end.x, end.y))
             if k == 0 or not wires:
                 continue
         pins = [(n, pl, pb) for n, (pl, pb, pn) in PIN.items() if pn == net and pl != layer and pb.contains(end) and not (
@@ -316,6 +317,13 @@ def network(net):
         if n == net and k:
             nodes |= {a, b}
             edges.append([name(a), name(b), round(CUT[via] / k, 5), {"via": via, "cuts": k}])
+    for d, qs in DEVPINS.get(net, {}).items():   # a MIM's plate joins the straps that end on it
+        if PLACED[d][0].kind == "cmim":
+            for u, v in zip(qs, qs[1:]):
+                plate = next(pb for p_, (pl, pb, pn) in PIN.items() if p_.startswith(d + ".") and pl == u[0])
+                length, width = max(abs(u[1] - v[1]) + abs(u[2] - v[2]), 1), min(plate.width(), plate.height())
+                edges.append([name(u), name(v), round(SHEET[u[0]] * length / width, 5),
+                              {"layer": u[0], "length_um": length / 1000, "width_um": width / 1000}])
     for w in (w for w in WIRES if w["net"] == net):
         for a, b in zip(w["pts"], w["pts"][1:]):
             along = 0 if a.y == b.y else 1
@@ -326,7 +334,23 @@ def network(net):
                 edges.append([name(u), name(v), round(SHEET[w["layer"]] * length / w["width"], 5),
                               {"layer": w["layer"], "length_um": length / 1000, "width_um": w["width"] / 1000}])
     return {"ports": [name(q) for q in PORTS.get(net, [])], "edges": edges,
-            "pins": {d: [name(q) for q in qs] for d, qs in DEVPINS.get(net, {}).items()}}
+            "pins": {block(d): [name(q) for q in qs] for d, qs in DEVPINS.get(net, {}).items()}}
+
+
+def block(name):
+    """A placed part's device in the schematic (blocks/*.spice), as blunc.routes names it; M3 and
+    its cascode in pieces [k/4]; taps and rings keep their own names."""
+    piece = {"a1": 1, "a2": 2, "b1": 3, "b2": 4}
+    if name[:2] == "M3" and name[-2:] in piece:
+        return f"Xcs_X{name[:-2]}[{piece[name[-2:]]}/4]"
+    for blk, names in BLOCK.items():
+        if name in names.split():
+            return f"X{blk}_X{ {'Csfn': 'CSN', 'Csfp': 'CSP'}.get(name, name)}"
+    return name if name[:2] in ("TS", "TB", "NT", "RG") and name not in ("RGN", "RGP") else f"Xbias_X{name}"
+
+
+BLOCK = {"cg": "M1 R1 Cg1 Rg1", "boost": "M2 R2 Cb2 Rg2", "sf": "MFN MFP MSN MSP Csfn Csfp RGN RGP CBN CBP RBN RBP",
+         "cs": "Cb3 Rg3 R3 BC BK BPA BPA2 BN1 BN2 BPD BRD BRF BCF BP BRS"}
 
 
 def check():
@@ -401,6 +425,7 @@ def rf():
     strap("d3", "Metal3", 1.5, [(xd, "M3cb2.d"), (xd, "M3ca2.d")])
     place("R3", res(10, 2.56, 1.0), X0 + 2, 1.9, "MX", nets={"a": "d3", "b": "n3"})
     draw("Metal2", pya.Box(coord("R3.a.l", 0), coord("R3.a.t", 1), coord("R3.a.r", 0), coord("M3cb1.d.b", 1)), "d3")   # R3 abuts the drain bus
+    strap("d3", "Metal2", 0.5, ["R3.a", ("R3.a", "M3cb1.d")])
     strap("n3", "TopMetal1", 3.0, [(1.5, "R3.b"), ("R3.b", "R3.b")], port="n3", pad=3.0)
     xc = xd + 3.2
     place("Csfn", mim(36.5, 36.5), xc, 1, nets={"top": "d3", "bot": "gn"})
@@ -461,10 +486,10 @@ def sf(cx):
 def inputs():
     """Cb2 over M2 and Cg1 beside M1, north of Cb3 and its rfin strip; R1 between M1's drain and
     Csf+; the gate resistors' bias heads north of their plates; y, d2 and n1 west."""
-    strap("rfin", "TopMetal1", 3.0, [(45.0, 63.5), (98.0, 63.5)])
-    strap("rfin", "TopMetal1", 6.0, [(50.0, 62.0), (50.0, 69.5)])   # Cb3's plate to Cb2's
     place("Cb2", mim(26, 26), 41, 68.0, nets={"top": "rfin", "bot": "g2"})
     place("Cg1", mim(26, 26), 70, 68.0, nets={"top": "y", "bot": "g1"})
+    strap("rfin", "TopMetal1", 3.0, [(45.0, 63.5), (98.0, 63.5)])
+    strap("rfin", "TopMetal1", 6.0, [(50.0, 62.0), (50.0, 69.5)])   # Cb3's plate to Cb2's
     m1, m2 = mos("nmos", 2 * NG["M1"], 0.13, NG["M1"], ear=1.5), mos("nmos", 2 * NG["M2"], 0.13, NG["M2"], ear=1.5)
     place("M1", m1, 99.0, 70.5, "R270", {"g": "g1", "s": "rfin", "d": "d1"})
     for e in ("M1.gl", "M1.gr"):   # g1: Cg1's plate out over M1's ears
