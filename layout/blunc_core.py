@@ -400,12 +400,13 @@ def rf():
     strip = pya.Box(coord("M3b1.s.l", 0), coord("M3b1.s.b", 1), coord("M3b2.s.r", 0), coord("M3a1.s.t", 1))
     stack("gnd_cs", strip, "Metal2", "Metal3")
     strap("gnd_cs", "Metal3", hc, [(X0 - 1.7, yc), (strip.right / 1000 - hc / 2, yc)])
-    strap("gnd_cs", "Metal3", 2.4, [(X0 - 1.7, 1.2), (X0 - 1.7, yc)], port="gnd_cs")
+    strap("gnd_cs", "Metal3", 3.0, [(X0 - 2.0, 1.7), (X0 - 2.0, yc)], port="gnd_cs")
     for k in ("M3a1", "M3a2", "M3b1", "M3b2"):
         DEVPINS.setdefault("gnd_cs", {})[k] = [("Metal3", coord(k + ".s", 0), nm(yc))]
     # g3: Cb3's plate east along the strip on Metal5, down Metal4 columns to the outer ears
     for a, b in (("M3b1.gl", "M3a1.gl"), ("M3b2.gr", "M3a2.gr")):
         strap("g3", "Metal4", 1.5, [a, b])
+    strap("g3", "Metal5", 4.0, [(58.0, yc), ("M3b2.gr-2", yc)], link=False)   # drawn 4 um wide, counted 2 um
     strap("g3", "Metal5", 2.0, [(58.0, yc), ("M3b2.gr", yc)])
     x = coord("M3b1.gl", 0)
     stack("g3", pya.Box(x - 750, nm(yc) - 1000, x + 750, nm(yc) + 1000), "Metal4", "Metal5")
@@ -423,10 +424,12 @@ def rf():
     for r, n in (("M3b", "s3"), ("M3a", "s3"), ("M3cb", "d3"), ("M3ca", "d3")):   # the two columns' buses joined
         strap(n, "Metal2", 0.5, [(r + "1.d.r-0.3", r + "1.d"), (r + "2.d.l+0.3", r + "1.d")])
     strap("d3", "Metal3", 1.5, [(xd, "M3cb2.d"), (xd, "M3ca2.d")])
-    place("R3", res(10, 2.56, 1.0), X0 + 2, 1.9, "MX", nets={"a": "d3", "b": "n3"})
+    place("R3", res(10, 2.56, 1.7), X0 + 2, 1.55, "MX", nets={"a": "d3", "b": "n3"})
     draw("Metal2", pya.Box(coord("R3.a.l", 0), coord("R3.a.t", 1), coord("R3.a.r", 0), coord("M3cb1.d.b", 1)), "d3")   # R3 abuts the drain bus
     strap("d3", "Metal2", 0.5, ["R3.a", ("R3.a", "M3cb1.d")])
-    strap("n3", "TopMetal1", 3.0, [(1.5, "R3.b"), ("R3.b", "R3.b")], port="n3", pad=3.0)
+    stack("n3", PIN["R3.b"][1], "Metal2", "TopMetal1")   # R3's supply head cut over its width
+    DEVPINS.setdefault("n3", {})["R3"] = [("Metal2", coord("R3.b", 0), coord("R3.b", 1))]
+    strap("n3", "TopMetal1", 3.0, [(1.5, "R3.b"), ("R3.b", "R3.b")], port="n3", link=False)
     xc = xd + 3.2
     place("Csfn", mim(36.5, 36.5), xc, 1, nets={"top": "d3", "bot": "gn"})
     strap("d3", "TopMetal1", 2.0, [(xd, yc), (xc + 2, yc)], pad=2.0)
@@ -478,7 +481,12 @@ def sf(cx):
     strap("outp", "Metal4", 1.0, [(cx + 22, 31), (cx + 22, "MSP.d")])
     strap("outn", "Metal4", 1.0, [(cx + 28, 56), (cx + 28, "MSN.d")])
     strap("vss", "Metal2", 0.5, [("RG3s.t.r-0.5", "RG3s.t"), (xw + 6.7, "RG3s.t")], pad=3.0)
-    strap("vss", "Metal3", 2.0, [("MSN.s.l+0.5", "MSN.s"), (xw + 6.7, "MSN.s")], pad=3.0)
+    bus, y = PIN["MSN.s"][1] + PIN["MSP.s"][1], coord("MSN.s", 1)   # the sinks' shared source bus, cut over its length
+    stack("vss", bus, "Metal2", "Metal3")
+    for k in ("MSN", "MSP"):
+        DEVPINS.setdefault("vss", {})[k] = [("Metal2", bus.center().x, bus.center().y)]
+    strap("vss", "Metal3", 2.0, [("MSN.s.l+0.5", "MSN.s"), (xw + 6.7, "MSN.s")], link=False)
+    stack("vss", pya.Box(nm(xw + 3.7), y - 1000, nm(xw + 9.7), y + 1000), "Metal3", "TopMetal1")
     for k in range(2):   # the sinks' ties up to their source strap, east of the vdd_sf trunk
         strap("vss", "Metal2", 0.4, [(f"TS{k}.t.r-0.5", f"TS{k}.t"), (xw + 2.7, f"TS{k}.t"), (xw + 2.7, "MSN.s")])
 
@@ -490,11 +498,12 @@ def inputs():
     place("Cg1", mim(26, 26), 70, 68.0, nets={"top": "y", "bot": "g1"})
     strap("rfin", "TopMetal1", 3.0, [(45.0, 63.5), (98.0, 63.5)])
     strap("rfin", "TopMetal1", 6.0, [(50.0, 62.0), (50.0, 69.5)])   # Cb3's plate to Cb2's
-    m1, m2 = mos("nmos", 2 * NG["M1"], 0.13, NG["M1"], ear=1.5), mos("nmos", 2 * NG["M2"], 0.13, NG["M2"], ear=1.5)
+    m1, m2 = mos("nmos", 2 * NG["M1"], 0.13, NG["M1"], ear=1.5), mos("nmos", 2 * NG["M2"], 0.13, NG["M2"], ear=1.5, bus=1.5)
     place("M1", m1, 99.0, 70.5, "R270", {"g": "g1", "s": "rfin", "d": "d1"})
     for e in ("M1.gl", "M1.gr"):   # g1: Cg1's plate out over M1's ears
         strap("g1", "Metal5", 1.5, [(96.5, e), (e, e)])
-    strap("rfin", "Metal2", 0.5, [("M1.s", "M1.s.b"), ("M1.s", 63.5)], pad=3.0)
+    strap("rfin", "Metal2", 0.5, ["M1.s", (98.5, "M1.s")])   # M1's source bus widened west, down to the rfin strip
+    strap("rfin", "Metal2", 1.5, [(98.5, "M1.s"), (98.5, 63.5)], pad=4.0)
     place("R1", res(5, 3.622, 1.0), edge("M1", "r") + 0.5, 69.1, nets={"a": "d1", "b": "n1"})
     strap("d1", "Metal2", 0.5, ["M1.d", ("M1.d", "R1.a"), ("R1.a.l+0.6", "R1.a")])
     ring("RG1", 97.6, 67.5, edge("R1", "r") + 1.1, edge("M1", "t") + 1.6)
@@ -503,6 +512,13 @@ def inputs():
     strap("y", "TopMetal1", 2.5, [(1.5, 97.1), (83.0, 97.1), (83.0, 93.5)], port="y")
     place("M2", m2, 43.0, 88.5, "MX", {"g": "g2", "s": "vss", "d": "d2"})
     ring("RG2", 41.4, 86.9, edge("M2", "r") + 1.6, edge("M2", "t") + 1.6)
+    b = PIN["M2.s"][1]   # M2's source: its bus cut over its length, west to the core's second vss pin
+    strap("vss", "Metal2", 0.5, ["M2.s", ("M2.s", "RG2n.t")])
+    stack("vss", b, "Metal2", "Metal3")
+    DEVPINS.setdefault("vss", {})["M2"] = [("Metal2", b.center().x, b.center().y)]
+    yv = b.top / 1000 + 1.8
+    strap("vss", "Metal3", 2 * (yv - b.center().y / 1000) + 0.1, [(0.5, yv), (b.right / 1000, yv)], port="vss", link=False)
+    strap("vss", "Metal4", 1.0, [(38.0, yv), (38.0, 103.2)])   # and north to the bias block's vss track
     riser("g2", "M2.gl", "Cb2.bot")
     riser("g2", "M2.gr", "Cb2.bot")
     place("R2", res(4, 3.505, 1.0), 34.5, 80.5, nets={"a": "vdd_bst", "b": "d2"})
@@ -639,8 +655,6 @@ vss via 93,133 Metal3 Metal5
 vss via 13,189.6 Metal3 Metal5
 vss via 52,189.6 Metal3 Metal5
 vss via 92,189.6 Metal3 Metal5
-vss Metal2 0.5 M2.s M2.s,RG2n.t
-vss Metal4 1 M2.s M2.s,103.2
 vss Metal4 1 RG1n.t RG1n.t,103.2
 vss @41.2 M2 BC.s BN1.s BN2.s TBL.t 84,0
 vss Metal4 1 84,41.2 84,RG3n.t
