@@ -22,14 +22,16 @@ XLb d2 y blunc_ind l=0.3n
 * the phase imbalance to 9.5 degrees at ss_cold, and 4 nH and more turn A's phase through d2's
 * resonance.
 XL2 n2 vdd_bst blunc_ind l=3n
-* L1: shunt peaking of d1. With the wiring budget C_d1 is 142 fF (the follower's input about 72,
-* the plates' wiring 40, M1's drain 17, R1's body): R1*C_d1 = 28 ps against R3*C_d3 = 26 ps, and
-* L1/(R1^2*C_d1) = 1.4 against d3's 1.7. 8 nH keeps v(d1) within 0.45 dB and 7.4 degrees of
-* -v(d3) over the band at ss_hot; 6 nH left 2 dB of gain imbalance at 3.1 GHz, 10 nH 11 degrees.
-XL1 n1 vdd_cg blunc_ind l=8n
-* L3: shunt peaking of d3 (R3 = 73 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
+* L1: shunt peaking of d1 (R1 about 215 ohm with its route, C_d1 about 130 fF drawn: the
+* follower's input, M1's drain, R1's body and 16 fF of wiring). On the extracted hand-placed
+* core at ss_hot 8 nH left the outputs 13 degrees apart at 5 GHz; 7 nH with L3 3.6 nH holds the
+* phase imbalance at 8.4 to 9.8 degrees and the gain imbalance at 0.56 to 0.91 dB over the five
+* corners (6.5 nH: 1.19 dB at ss_hot; 7.5 nH: 9.9 degrees at ss_hot).
+XL1 n1 vdd_cg blunc_ind l=7n
+* L3: shunt peaking of d3 (R3 = 67 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
 * wiring), so that v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
-* 3.2 nH lifts v(d3) at 3.1 GHz to v(d1) (gain imbalance at most 0.55 dB at ss_hot, ff_hot and
-* ff_cold; 3 nH left 0.9 dB at ff_cold) for 0.01 of noise factor at 7 GHz; 3.5 nH lost 0.03.
-XL3 n3 vdd_cs blunc_ind l=3.2n
+* On the extracted core at ss_hot 3.2 nH left 13 degrees of phase imbalance, 3.8 nH 10.1;
+* 3.6 nH with L1 7 nH reads 8.9 degrees and 0.91 dB there; 4 nH took the gain imbalance to
+* 1.37 dB.
+XL3 n3 vdd_cs blunc_ind l=3.6n
 .ends blunc

@@ -424,7 +424,7 @@ def rf():
     for r, n in (("M3b", "s3"), ("M3a", "s3"), ("M3cb", "d3"), ("M3ca", "d3")):   # the two columns' buses joined
         strap(n, "Metal2", 0.5, [(r + "1.d.r-0.3", r + "1.d"), (r + "2.d.l+0.3", r + "1.d")])
     strap("d3", "Metal3", 1.5, [(xd, "M3cb2.d"), (xd, "M3ca2.d")])
-    place("R3", res(10, 2.56, 1.7), X0 + 2, 1.55, "MX", nets={"a": "d3", "b": "n3"})
+    place("R3", res(10, 2.335, 1.7), X0 + 2, 1.55, "MX", nets={"a": "d3", "b": "n3"})
     draw("Metal2", pya.Box(coord("R3.a.l", 0), coord("R3.a.t", 1), coord("R3.a.r", 0), coord("M3cb1.d.b", 1)), "d3")   # R3 abuts the drain bus
     strap("d3", "Metal2", 0.5, ["R3.a", ("R3.a", "M3cb1.d")])
     stack("n3", PIN["R3.b"][1], "Metal2", "TopMetal1")   # R3's supply head cut over its width
@@ -609,7 +609,7 @@ TBL s 24 0.78 R0 62 39.8 vss
 BC n 2 0.13 1 R0 62 42.1 kc vb_cs vss
 BK n 2 0.13 1 MX +1 42.1 kp vb_cas kc
 BN1 n 8 0.3 4 R0 +1 42.1 kn kn vss
-BN2 n 12 0.3 6 R0 +1 42.1 bd kn vss
+BN2 n 14 0.3 7 R0 +1 42.1 bd kn vss
 BPA p 10 1 2 R0 62 49.6 kp kp vdd_cs
 BPA2 p 5 1 1 R0 +0.8 49.6 kn kp vdd_cs
 NTA t 1 5 R0 +0.8 49.6 vdd_cs
