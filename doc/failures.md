@@ -296,3 +296,63 @@ The vehicle is a measurement for design, never the product's netlist (doc/bandwi
 54. **Removing the boost's lag made C at x read higher.** The lagging (1+A)*gm1 had an inductive
     part that hid about 150 fF: row cx went from 412 to 600 to 650 fF and L0's resonance moved
     down. Fix for the resonance: L0 2.2 nH. The row itself is worked in items below.
+
+### Second round, input side (vehicle as above)
+
+55. **Smaller followers lost the sinks' headroom.** Cutting the followers to save power let their
+    outputs fall, and the sinks under them came short of 100 mV beyond Vdsat at ss_hot. Fix: the
+    followers kept at 40 fingers; the power came from the input side and the sinks instead.
+56. **A plain cut of the input currents broke the gain balance.** Less current in M1 and M2 at the
+    same loads moved v(d1) against v(d3). Fix: M1 0.75 mA (8 fingers), M2 1.4 mA (16 fingers) with
+    R2 245 ohm, R1 widened to 5 um (its length re-set for the same 215 ohm with its route), so that
+    the gains meet again.
+57. **More peaking of d1 at 7 GHz cost M1's cancellation.** h1 above h3 at the band edge leaves
+    M1's noise on the outputs. Fix: L1 set by the phase and gain balance, not by |v(d1)| alone.
+58. **L1 at 9 nH lost the phase balance** (v(d1) leads v(d3) at 7 GHz). Kept at 8 nH on the
+    vehicle; 7 nH on the extracted core (item 66).
+59. **L2 at 3.25 nH and more turned A's phase at ss_cold** through d2's resonance. Fix: L2 3 nH.
+60. **Row cx flatters a lagging boost.** C at x is Im(Y)/w with L0 removed; a lagging (1+A) gm1
+    hides part of the input's capacitance (item 54), so the row reads less C the worse the boost
+    lags. A row met by a lagging boost is no design margin; the phase of A is printed beside it
+    (review_input: a_phase_*_deg).
+
+### Second round, cancelling side and sinks (vehicle as above)
+
+61. **M3 at 144 fingers put C at x over its budget at ff_cold** (651 fF, 600 allowed). Fix: 120
+    fingers (85 fF less at x) for 7 % of gm3.
+62. **Sinks at 2.4 mA cost 0.5 mW for 0.01 of noise factor at 7 GHz.** Fix: 2.15 mA a side. A
+    degenerated sink was tried and lost: the outputs leave it about 0.24 V in all, so its resistor
+    gets under 0.1 V and gm*R stays near 1 (96 fingers over 30 ohm: 22 % less sink noise, 78 mV
+    of headroom).
+63. **Each sink's bias capacitor to ground wasted the sink's gm.** Fix: the capacitor runs from
+    each sink's gate to the other output, so each sink pulls on its output in antiphase with its
+    follower and adds its gm to the differential gain (Sds21 up 0.5 to 0.9 dB on the vehicle);
+    18 x 18 um took mu to 1.09 at 20 GHz, 10 x 10 um keeps it at 1.23 or more.
+
+### The hand-placed core, extracted (signoff sim on its extraction)
+
+Figures below are from `signoff sim signoff/blunc.toml sp noise power --corner C` on the
+extraction of the hand-placed core (commits 109f36f and 24141b8), unless said otherwise.
+
+64. **The route resistances that the drawing first gave undid the redesign.** The first
+    connected drawing returned M2's source and the sinks through thin straps and single via
+    stacks: the core's ground route read 7.9 ohm, and Sds21 at ss_hot 5.16 dB, NF 4.54 dB, gain
+    imbalance 3.6 dB. The same extraction with that one resistor at 1.155 ohm read 6.47 dB and
+    4.32 dB (at 0.2 ohm 6.38 dB: some degeneration of M2 helps the balance). Fix: M2's source bus
+    drawn 1.5 um tall and cut over its length to a second vss pin on the west edge, the sinks'
+    shared source bus cut over its length: 1.01 ohm. Cause: vias of 20 ohm a cut dominate every
+    route; a stack needs area.
+65. **The vehicle's budgets were not all drawable.** gp and gn carry Csf's Metal5 plate (about 27
+    fF of its own against a 20 fF budget), g3 carries Cb3's plate (about 64 fF against 70). The
+    rows wiring_gp, wiring_gn, wiring_g3, wiring_s3, wiring_d3, wiring_g1 and couple_g3_s3 miss
+    on this drawing (signoff/blunc_core.toml, listed in signoff/pending); with them the extracted
+    core still holds Sds21 6.75 dB and NF 4.37 dB at ss_hot.
+66. **L1 8 nH and L3 3.2 nH left the outputs 13 degrees apart on the extracted core** (ss_hot).
+    L3 alone at 3.8 nH: 10.1 degrees; L1 alone at 7 nH: 10.7 degrees; L1 7 nH with L3 4.4 nH: 5.3
+    degrees but 1.6 dB of gain imbalance. Fix: L1 7 nH, L3 3.6 nH: 6.9 to 9.8 degrees and 0.35 to
+    0.91 dB at the five corners.
+67. **R3 73 ohm left the cascode 70 mV beyond Vdsat at ff_hot** (wcs resistors with ff devices,
+    the largest drop across R3). 17 % more bleed alone gave 3 mV; R3 70 ohm 84 mV; R3 67 ohm 99 mV.
+    Fix: R3 67 ohm with the bleed's mirror at 1.75: 101 mV at ff_hot, NF at ss_hot 4.32 to 4.37 dB.
+    The margin is thin: row mm_headroom (30 samples at ss_cold, M3 nominal 112 mV) is judged in
+    the sign-off run.
