@@ -21,16 +21,15 @@ XLb d2 y blunc_ind l=0.3n
 * the phase imbalance to 9.5 degrees at ss_cold, and 4 nH and more turn A's phase through d2's
 * resonance.
 XL2 n2 vdd_bst blunc_ind l=3n
-* L1: shunt peaking of d1 (R1 about 215 ohm with its route, C_d1 about 130 fF drawn: the
+* L1: shunt peaking of d1 (R1 about 215 ohm with its route, C_d1 134 fF drawn at ss_hot: the
 * follower's input, M1's drain, R1's body and 16 fF of wiring). On the extracted hand-placed
-* core at ss_hot 8 nH left the outputs 13 degrees apart at 5 GHz; 7 nH with L3 3.6 nH holds the
-* phase imbalance at 8.4 to 9.8 degrees and the gain imbalance at 0.56 to 0.91 dB over the five
-* corners (6.5 nH: 1.19 dB at ss_hot; 7.5 nH: 9.9 degrees at ss_hot).
+* core at ss_hot 8 nH left the outputs 13 degrees apart; 7 nH with L3 3.6 nH holds them within
+* 10 degrees and 1 dB at the five corners (6.5 nH: 1.19 dB of gain imbalance at ss_hot; 7.5 nH:
+* 9.9 degrees there).
 XL1 n1 vdd_cg blunc_ind l=7n
-* L3: shunt peaking of d3 (R3 = 67 ohm, C_d3 about 0.45 pF drawn, the cascode's drain and
+* L3: shunt peaking of d3 (R3 = 70 ohm, C_d3 340 fF drawn at ss_hot, the cascode's drain and
 * wiring), so that v(d3) holds up to 7 GHz where the input's susceptance asks the most of it.
-* On the extracted core at ss_hot 3.2 nH left 13 degrees of phase imbalance, 3.8 nH 10.1;
-* 3.6 nH with L1 7 nH reads 8.9 degrees and 0.91 dB there; 4 nH took the gain imbalance to
-* 1.37 dB.
+* On the extracted core at ss_hot 3.2 nH left 13 degrees of phase imbalance, 3.8 nH 10.1; 3.6 nH
+* with L1 7 nH reads 6.5 degrees and 0.87 dB there; 4 nH took the gain imbalance to 1.37 dB.
 XL3 n3 vdd_cs blunc_ind l=3.6n
 .ends blunc

@@ -23,10 +23,11 @@ XM3c d3 vb_cas s3 vss sg13_lv_nmos w=240u l=0.13u ng=120
 XCb3 x g3 cap_cmim w=57u l=56u
 * Rg3: 10 kOhm; it shunts x through Cb3, a noise term of about Rs/Rg3 = 0.005.
 XRg3 vb_cs g3 vss rppd w=0.5u l=19u b=0
-* R3: 67 ohm, k*gm3*R3 near R1/Rs = 4 with the narrower M3. On the extracted core 73 ohm left
-* the cascode 70 mV beyond Vdsat at ff_hot (wcs resistors, ff devices: the largest drop); 67 ohm
-* with the bleed's mirror at 1.75 reads 101 mV there, for 0.05 dB of NF at ss_hot. Width 10 um.
-XR3 d3 n3 vss rppd w=10u l=2.335u b=0
+* R3: 70 ohm, k*gm3*R3 near R1/Rs = 4 with the narrower M3. The drop across it sets the
+* cascode's headroom at ff_hot (wcs resistors, ff devices): on the extracted core 73 ohm left 70
+* mV there while the bleed's supply route was 60 ohm; with that route at 12 ohm, 70 ohm reads 115
+* mV at ff_hot and the gain imbalance 0.87 dB at ss_hot (67 ohm: 128 mV, 0.98 dB). Width 10 um.
+XR3 d3 n3 vss rppd w=10u l=2.45u b=0
 * XBC: one finger of M3 on vb_cs, 1/120 of I3 (52 to 56 uA): the bleed's reference, which
 * follows M3's current and not the supply; a supply-sensing bleed fell to 0.45 mA at ss_cold,
 * where M3 and the cascode had 90 mV each.
@@ -37,7 +38,7 @@ XBK kp vb_cas kc vss sg13_lv_nmos w=2u l=0.13u ng=1
 XBPA kp kp vdd_cs vdd_cs sg13_lv_pmos w=10u l=1u ng=2
 XBPA2 kn kp vdd_cs vdd_cs sg13_lv_pmos w=5u l=1u ng=1
 * XBN1, XBN2: nmos mirror, 1.75 by width, into the bleed's reference diode, so that the bleed
-* lifts d3; 1.5 left the cascode 3 mV less at ff_hot on the extracted core.
+* lifts d3 (1.5 gave the cascode 3 mV less at ff_hot on the extracted core).
 XBN1 kn kn vss vss sg13_lv_nmos w=8u l=0.3u ng=4
 XBN2 bd kn vss vss sg13_lv_nmos w=14u l=0.3u ng=7
 * XBPD, XBRD: reference diode of XBP, 1/96 of it, with 96 times its source resistor.

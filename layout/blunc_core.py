@@ -324,7 +324,7 @@ def rf():
     for r, n in (("M3b", "s3"), ("M3a", "s3"), ("M3cb", "d3"), ("M3ca", "d3")):   # the two columns' buses joined
         strap(n, "Metal2", 0.5, [(r + "1.d.r-0.3", r + "1.d"), (r + "2.d.l+0.3", r + "1.d")])
     strap("d3", "Metal3", 1.5, [(xd, "M3cb2.d"), (xd, "M3ca2.d")])
-    place("R3", res(10, 2.335, 1.7), X0 + 2, 1.55, "MX", nets={"a": "d3", "b": "n3"})
+    place("R3", res(10, 2.45, 1.7), X0 + 2, 1.55, "MX", nets={"a": "d3", "b": "n3"})
     draw("Metal2", pya.Box(coord("R3.a.l", 0), coord("R3.a.t", 1), coord("R3.a.r", 0), coord("M3cb1.d.b", 1)), "d3")   # R3 abuts the drain bus
     strap("d3", "Metal2", 0.5, ["R3.a", ("R3.a", "M3cb1.d")])
     stack("n3", PIN["R3.b"][1], "Metal2", "TopMetal1")   # R3's supply head cut over its width
@@ -500,9 +500,9 @@ s1r Metal2 0.4 M1R.s R1S.a; d2r @138.8 M2 M2R.d R2B.b; d3r @139.6 M2 M3CR.d R3B.
 sfr Metal3 0.5 MSR.d 61.6,MSR.d 61.6,MFR.s; wcd @140.4 M2 MCD.d M4 RW2.b; rwm Metal2 0.5 RW1.b RW1.b,146 RW2.a,146 RW2.a
 q @143.2 M2 RQ.a RQV4.b M4 MCD.s; rq1 Metal2 0.4 RQV1.b RQV2.a; rq2 Metal2 0.4 RQV2.b RQV3.a; rq3 Metal2 0.4 RQV3.b RQV4.a
 sbp Metal4 0.5 RBP.b RBP.b,162; sbp Metal3 0.5 RBP.b,162 XS,162; sbn Metal4 0.5 RBN.b RBN.b,182; sbn Metal3 0.5 RBN.b,182 XN,182
-vdd_bst Metal3 1 R2.a 3,R2.a; vdd_bst Metal4 1 3,197.5 3,R2.a !; vdd_cs Metal4 1 7.5,197.5 7.5,66.2 !
-vdd_cs Metal3 0.5 7.5,66.2 91.39,66.2; vdd_cs Metal4 0.5 64.28,66.2 BPA.s; vdd_cs Metal4 0.5 68.26,66.2 BPA2.s
-vdd_cs Metal4 0.5 72.08,66.2 NTA.t; vdd_cs Metal4 0.8 91.39,66.2 BRD.a; vdd_cs Metal3 0.5 91.39,37 98.2,37
+vdd_bst Metal3 1.5 0.5,R2.a R2.a !
+vdd_cs Metal3 1 63.8,66.2 91.39,66.2; vdd_cs Metal4 0.5 64.28,66.2 BPA.s; vdd_cs Metal4 0.5 68.26,66.2 BPA2.s
+vdd_cs Metal4 0.5 72.08,66.2 NTA.t; vdd_cs Metal4 0.8 91.39,66.2 BRD.a; vdd_cs Metal3 0.5 91.39,37 98.2,37; vdd_cs Metal3 1 95.8,37 114.3,37; vdd_cs Metal4 1.5 114.3,0.8 114.3,37 !
 vdd_cs Metal4 0.8 96.5,37 96.5,45; kc Metal2 0.3 BC.d BK.s; kp @47.0 M2 BPA.gl BPA2.gl M4 BK.d
 kp Metal2 0.3 BPA.gl BPA.gl,BPA.d BPA.d; kn @48.0 M2 BN1.d BN1.gl BN2.gl M4 BPA2.d; bd @53.2 M2 BPD.d M4 BN2.d BRF.a
 bd Metal2 0.3 BPD.gl BPD.gl,BPD.d BPD.d; bds Metal2 0.3 BPD.s NTD.t,BPD.s NTD.t; bds Metal4 0.5 NTD.t NTD.t,35.2 BRD.b
