@@ -118,8 +118,10 @@ NODES = {
 }
 # Half-span of each stage's sweep about its bias, V: a degree-5 fit over it gives a3 within 1 %
 # of fits over half and twice the span (the followers' gates swing about four times as far as
-# the others' inputs, and their sweep reads noisier at 2 mV steps).
-SPANS = {"cg": 0.06, "bst": 0.06, "cs": 0.06, "sfp": 0.15, "sfn": 0.15}
+# the others' inputs, and their sweep reads noisier at 2 mV steps). The cancelling stage's is
+# 50 mV: on the redrawn core at ff_cold 60 mV left the fit a residual of 3.9e-5 of the span,
+# and 40 and 50 mV read IIP3 within 0.004 dB of each other (model bench, ff_cold, tt, ss_hot).
+SPANS = {"cg": 0.06, "bst": 0.06, "cs": 0.05, "sfp": 0.15, "sfn": 0.15}
 FREQS = {"f0": F0, "df": DF, "f2": 2 * F0}
 
 

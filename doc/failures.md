@@ -356,3 +356,22 @@ extraction of the hand-placed core (commits 109f36f and 24141b8), unless said ot
     Fix: R3 67 ohm with the bleed's mirror at 1.75: 101 mV at ff_hot, NF at ss_hot 4.32 to 4.37 dB.
     The margin is thin: row mm_headroom (30 samples at ss_cold, M3 nominal 112 mV) is judged in
     the sign-off run.
+68. **L0 at 2.2 nH left NF at ss_hot 0.16 dB higher at 3.1 GHz than at 7 GHz** on the extracted
+    core (4.37 / 4.21 dB), M3's uncancelled term (0.57 of F - 1 at 3.1 GHz) largest at the low
+    edge. Fix: L0 2.4 nH, which moves x's resonance down: 4.17 / 4.24 dB, S11 -10.6 dB (2.3 nH:
+    4.26 / 4.22 dB; 2.5 nH: 4.09 / 4.25 dB).
+69. **The boost's and the bleed's supply routes read 25 and 60 ohm.** Both came down from the
+    north edge on 1 um Metal4 and 0.5 um Metal3 (the bleed's 1.6 mA at 3.2 mA a micron on that
+    Metal3). The bleed's supply drop took the cascode's headroom at ff_hot (item 67). Fix: vdd_bst
+    enters at the west edge on 1.5 um Metal3 beside R2 (5.8 ohm), vdd_cs at the south edge beside
+    the bleed on 1.5 um Metal4 and 1 um Metal3 (12.3 ohm); the cascode then reads 128 mV at ff_hot
+    with R3 67 ohm, so R3 went back to 70 ohm (115 mV there, the gain imbalance at ss_hot 0.98 to
+    0.87 dB, the phase imbalance at ss_cold 8.3 to 6.8 degrees). R2 at 265 ohm, to restore the
+    boost's old R2 plus route, was tried and kept the phase imbalance 1.2 degrees higher.
+70. **The planted boost-loop fault no longer rings.** Lb at 40 nH (the plant that made the first
+    design's loop ring) reads a ring ratio of 0.0037 at ff_cold on this design (row ring: at most
+    0.01), and so do the other plants tried on copies: Lb 3 and 10 nH, L2 30 to 300 nH, 1 and 4 pF
+    on d2 (0.0004 to 0.0054; kick bench at ff_cold and tt, signoff sim on the extracted core of
+    patched copies of commit 24141b8), and R2 twice and four times its length (0.0006 and 0.0008,
+    the same on the schematic). The redesigned boost (R2 245 ohm, M1 at 8 fingers, Lb 0.3
+    nH) leaves the loop well damped. The fault stays in as a listed miss (signoff/pending).

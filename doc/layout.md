@@ -1,88 +1,133 @@
 # The drawn core
 
-blunc_core (the five blocks of blocks/blunc_core.spice, without the four inductors) is drawn
-by layout/blunc_core.py, a KLayout script that places the kit's PCells (sg13_lv_nmos,
-sg13_lv_pmos, rppd, cmim, ptap1) one at a time in the rows of layout/floorplan.py and draws
-straight routes: Metal2 straps from each pin, Metal3 tracks in the channels between rows,
-Metal4 trunks between channels, TopMetal1 for rfin. `make layout` writes
-build/layout/blunc_core.gds (never committed) and blunc_core.routes.json beside it. The
-script has grown to about 1500 lines, longer than the short script that was planned: it holds
-the router, the via stacks of the local nets and the route-resistance networks as well as the
-placement.
+blunc_core (the five blocks of blocks/blunc_core.spice, without the five inductors) is placed by
+hand in layout/blunc_core.py, a KLayout script of 559 lines for this circuit alone: a table of
+placements (device or matched group, the kit PCell's parameters, position, orientation), a
+table of routes (net, layer, points, width) and a few helpers (place a PCell, draw a strap with
+the via stack at each end, draw a substrate-tie ring). There is no netlist-driven placement and
+no router: every strap is written in the tables or beside the part it serves. `make layout`
+writes build/layout/blunc_core.gds and blunc_core.routes.json beside it (both built, never
+committed).
 
-The cell is 190.5 um by 256.6 um (48,889 um2, read from the GDS of commit b14431d). The picture,
-doc/blunc_core.png, is drawn from the GDS by layout/png.py (`make layout-png`).
+The cell is 183.4 um by 200.9 um (36,835 um2, from the GDS of commit 6d26177), inside the first
+drawing's 190.5 x 256.6 um (25 % less area) but not the plan's 150 x 150 um: the five MIMs of
+the RF band (Cb3 57 x 56 um, Cb2 and Cg1 26 x 26 um, the two Csf 36.5 x 36.5 um) and the bias
+block's five decoupling MIMs (36.5 um square) set its size. The picture, doc/blunc_core.png, is
+drawn from the GDS by layout/png.py (`make layout-png`).
 
 ![blunc_core](blunc_core.png)
 
-Ports are labelled on metal at the edges: rfin and iref west; outp and outn east; y, d2, n1,
-n3, gnd and gnd_cs south, where the inductors and the ground pins sit; vdd_bst, vdd_sf,
-vdd_bias and vdd_cs north.
+Ports are labelled on metal at the edges: rfin on Cb3's plate at the west edge, with iref, y,
+d2, n1, n3 and vdd_bst west; gnd_cs and vdd_cs south, beside the cancelling stage; outp and outn
+east; vdd_bias and vdd_sf north; vss twice, at the foot of the east trunk and on the west edge
+beside M2.
+The two vss shapes are one pin, joined inside the core (through the bias block's vss track) and
+by the macro's ground outside it; `blunc.routes` ties them, as the macro's ground does.
 
-## What the layout keeps
+## Placement
 
-1. **The input devices under their coupling MIMs.** M3 (four pieces) under Cb3, M1 under Cg1,
-   M2 under Cb2: each RF gate is a local net that climbs on via stacks into its MIM's bottom
-   plate, with no track in a channel. The MIMs' top plates are on x (Cb3, Cb2) and y (Cg1):
-   the substrate-side plate is on the gate side, where the capacitance only loads the gate
-   through its divider, never on x.
-2. **d1 and d3 short and alike.** R1 and R3 lie side by side between Cb3 and Cg1, from one
-   rppd width (10 um) and one orientation; d1 and d3 go straight up to the Csf plates over
-   the followers. The drains are matched by their normalised responses, not by equal wire
-   lengths (design review R4).
-3. **Matching.** The followers side by side and the sinks side by side, each pair mirrored
-   about the cell's axis with tied dummies at both ends; each replica of the bias block beside
-   its device in the same orientation (M1's, M2's and M3's in row 0, the sinks' in row 3).
-   The pairs are not interdigitated, as the plan asked: with the outputs' straps on one
-   Metal2 layer, interdigitated fingers would have each output's strap cross the other's.
-   Their mismatch is in the mismatch rows (the outputs' gain and phase imbalance over 30
-   samples); the interdigitation stays listed in signoff/pending (`sf_interdigitation`).
-4. **Substrate ties.** One ptap ring holds the input devices (M3, M1, M2 and their replicas);
-   M3's ring also holds the cascode row's nmos.
-5. **Route resistance is simulated, not only capacitance** (second review of the plan,
-   case 1; design review F5). The sign-off extraction is capacitance only. For each route
-   that the noise figure feels, the script writes its drawn network (metal segments with
-   layer, length and width; via arrays with their cuts) and `python3 -m blunc.routes` solves
-   it: R = Rsh * length / width for each segment and R_cut / cuts for each via array (the
-   kit's tech LEF figures), then the resistance from the port to the devices' pins tied
-   together. `make routes` writes blocks/blunc_routes.spice (committed, generated, saying
-   so), a noisy resistor per macro pin between the macro and the core, outside the extracted
-   core. signoff's rebuilt check compares it with the one just built.
+South, the RF band:
 
-Route resistances of the drawn core (blocks/blunc_routes.spice, from the GDS built by
-`make layout` on commit b14431d):
+1. **The cancelling stage** beside Cb3, not under it, so that Cb3's gate-side plate sees neither
+   s3 nor d3: M3 in four pieces of 30 fingers, two rows mirrored about their shared source strip
+   (gnd_cs, cut over its whole length to Metal3), each row under its cascode row (the cascode's
+   source bus is M3's drain bus, s3, one strip); g3 from Cb3's plate along the strip on Metal5 to
+   Metal4 columns at the outer gate ears. R3 abuts the lower cascode row's drain bus (d3 is a
+   plate, not a route) and its supply head is cut over its width to TopMetal1. d3 leaves at the
+   stage's east end, away from g3: the d3-g3 coupling reads 0.36 fF (13.7 fF on the first
+   drawing).
+2. **The bleed** (its pmos, reference and mirrors) north of the cancelling stage, s3 reaching it
+   on one Metal4 strap.
+3. **The follower column** east: Csf- over the n follower, Csf+ over the p follower, the two
+   sinks between them sharing one source bus cut over its length, each sink's coupling MIM (10 x
+   10 um, its gate to the other output) beside it with its plate leads clear of the other's.
+4. **The input devices**: M2 under Cb2 (its gate ears climb into the plate), M1 beside Cg1 with
+   R1 abutting M1's drain and a TopMetal1 strap from R1's head onto Csf+'s plate, so that d1 is
+   15.7 fF of wiring; M1's source bus widened down to the rfin strip.
+
+North, the bias network under its five decoupling MIMs: the mirrors and cascodes in rows of 4 um
+/ 8 um units, the replicas, the long resistors turned, the pmos row with the comparators.
+
+## Matching
+
+The four M3 pieces and the four cascode pieces are one size and one orientation a row; the
+follower pair is mirrored about the sinks, each follower under its own Csf; the two sinks are
+mirrored about their shared source bus. Not as the plan asked: the follower pair and the sinks
+are not interdigitated and have no dummies, and the replicas of the bias block lie in the bias
+block, not beside their devices. Their mismatch is in the mismatch rows (the outputs' gain and
+phase imbalance over 30 samples, the stage current spreads mm_i_*); the interdigitation stays
+listed in signoff/pending (`sf_interdigitation`).
+
+## Wiring against its budget
+
+`python3 -m blunc.wiring` sums the extracted C lines on each RF net (plates and device metal
+included); signoff/blunc_core.toml judges them against the architecture's budgets (rows
+wiring_* and couple_*, bench `wiring`). Extraction of commit 6d26177 (fF):
+
+| net | wiring | budget | what holds it |
+|---|---|---|---|
+| d1 | 15.7 | 20 | met |
+| rfin | 35.7 | 40 | met |
+| g1 | 18.1 | 15 | M1's gate ears and Cg1's plate lead; 10.5 of it to vss |
+| gp, gn | 34.4, 37.4 | 20 | Csf's Metal5 plate alone, about 27 fF to the substrate |
+| g3 | 93.8 | 70 | Cb3's Metal5 plate, 49.5 fF to vss, and M3's own gate metal to its source, 23.3 |
+| d3 | 59.1 | 50 | the cascode's drain stripes beside its source stripes (s3, 32 fF) |
+| s3 | 103.1 | 70 | device metal: the cascode's stripes (d3 32) and M3's (gnd_cs 31), the cascode's gate (16) |
+| d3-g3 | 0.36 | 3 | met |
+| g3-s3 | 8.4 | 3 | M3's gate bar under its drain stripes |
+| d1-rfin | 2.1 | 3 | met |
+
+The misses are device metal and MIM plates, not routes: M3 and the cascode are 240 um each, and
+their Metal1 and Metal2 stripes alone hold about 80 fF on s3; a 36.5 um Metal5 plate holds about
+27 fF. They stay listed in signoff/pending with these reasons. With them the extracted core holds
+the specification's rows (doc/bandwidth.md).
+
+## Route resistance
+
+The sign-off extraction is capacitance only. For each route that the noise figure feels, the
+script writes its drawn network (metal segments with layer, length and width; via arrays with
+their cuts; a MIM's plate between the straps on it) and `python3 -m blunc.routes` solves it:
+R = Rsh * length / width for each segment and R_cut / cuts for each via array (the kit's tech
+LEF figures: 20 ohm a cut for Via1 to Via4, 4 ohm for TopVia1), then the resistance from the
+port to the devices' pins tied together. `make routes` writes blocks/blunc_routes.spice
+(committed, generated, saying so), a noisy resistor per macro pin between the macro and the
+core, outside the extracted core. signoff's rebuilt check compares it with the one just built.
+The cuts dominate every route: a stack is drawn over the whole bus or head it serves.
+
+Route resistances (blocks/blunc_routes.spice, from the GDS of commit 6d26177):
 
 | route | ohm | feeds |
 |---|---|---|
-| rfin | 0.119 | M1's source, Cb3, Cb2 (the part they share) |
-| gnd | 1.155 | M2's source, the sinks |
-| gnd_cs | 0.302 | M3's source |
-| n1 | 2.076 | R1 |
-| n3 | 1.423 | R3 |
-| vdd_bst | 8.349 | R2 |
-| vdd_cs | 1.351 | the bleed of the cancelling stage |
-| vdd_sf | 5.481 | the followers' drains |
+| rfin | 0.018 | M1's source, Cb3, Cb2 (the part they share) |
+| gnd (the core's vss) | 1.014 | M2's source, the sinks |
+| gnd_cs | 0.780 | M3's source |
+| n1 | 3.349 | R1 |
+| n3 | 1.645 | R3 |
+| vdd_bst | 5.819 | R2 |
+| vdd_cs | 12.32 | the bleed of the cancelling stage |
+| vdd_sf | 6.981 | the followers' drains |
 
-Not simulated: routes whose both ends lie inside the core, which a macro pin cannot split out of
-a capacitance-only extraction. blunc.routes writes them as comments under blunc_routes
-(`* inner ...` in blocks/blunc_routes.spice): M3's gate net g3, from Cb3's plate to M3's gates,
-1.032 ohm; d3, from R3 to the cascode's drains, 2.359 ohm; M1's own branch of rfin beyond the
-shared 0.12 ohm, 1.579 ohm. No bench simulates them; the model (blunc/model.py) carries their
-noise beside its sum, 0.05 dB of NF at 5 GHz at each corner (model bench of the signoff run
-on commit 71dae12, extracted core). The ground route Rgnd is drawn and written but reaches no bench either:
-ngspice takes every node named gnd for its ground (doc/failures.md, item 46). These stay listed
-in signoff/pending (`wire_resistance_inner`, `gnd_route`).
+The core's ground pin is named vss, so its route reaches every bench (ngspice takes any node
+named gnd for its ground; doc/failures.md, item 46). Not simulated: routes whose both ends lie
+inside the core, written as comments under blunc_routes: g3, from Cb3's plate to M3's gates,
+2.127 ohm; d3, from R3 to the cascode's drains, 0.212 ohm; M1's own branch of rfin, 2.312 ohm.
+The model (blunc/model.py) carries their noise beside its sum; they stay listed in
+signoff/pending (`wire_resistance_inner`).
 
 ## Checks
 
 DRC (the kit's main and extra rules) and LVS (Magic's extraction against
 build/lvs/blunc_core.spice, which make writes from the five blocks) are checks of
 `signoff run signoff/blunc_core.toml`, which CI runs; that configuration also holds the row
-`cx` (C at x of the drawn core alone, at most 600 fF). The extracted netlist that every bench
-of signoff/blunc.toml simulates comes from the same GDS.
+`cx` (C at x of the drawn core alone, at the five corners, at most 600 fF) and the wiring rows.
+The extracted netlist that every bench of signoff/blunc.toml simulates comes from the same GDS.
 
-A planted layout fault, tests/faults/thin_m3_source_return.patch, draws gnd_cs with 0.3 um
-tracks and trunks: its route resistance reads 24.1 ohm and the row ratio_cs fails
-(M3's current -55.4 % against its ratio of iref at tt, extracted core, `signoff sim signoff/blunc.toml power
---corner tt` on a patched copy of commit a5e5f03, Cb3 then 55 x 54 um). A narrow rfin route was tried first and is no catch: with rfin's
-tracks and trunks at 0.3 um its shared part read 0.43 ohm (blunc.routes on a patched copy's GDS before commit b14431d), since the TopMetal1 bar carries it.
+Planted layout faults (each a patch that a test applies to a copy, tests/faults/):
+
+- `d3_beside_g3`: d3's TopMetal1 strap drawn on along M3's gate strap from x 62 um: the d3-g3
+  coupling reads 7.76 fF and row couple_d3_g3 fails (`signoff sim signoff/blunc_core.toml
+  wiring` on a patched copy of commit e1ebf41).
+- `thin_m3_source_return`: gnd_cs drawn to its pin as a 0.3 um strap: its route reads 4.82 ohm
+  and row ratio_cs fails (-18.3 % at ss_hot, power bench on a patched copy of commit e1ebf41).
+- `m3_gate_on_bias` and `r3_off_balance` redraw M3's gate and R3 with the schematic; see
+  doc/design_review.rst.
