@@ -1,5 +1,5 @@
 * blunc_ind: lumped inductor model, Q = 8 across the band (3.1 to 7 GHz).
-* The inductors L0, Lb, L1 and L3 sit outside the drawn core; this model stands for them.
+* The inductors L0, Lb, L1, L2 and L3 sit outside the drawn core; this model stands for them.
 * With w1 = 2*pi*3.1 GHz and w2 = 2*pi*7 GHz:
 *   series R (metal)       Rs = L*w1*w2 / (8*(w1 + w2))   (1.69 ohm per nH)
 *   parallel R (substrate) Rp = 8*L*(w1 + w2)              (508 ohm per nH), across the series pair

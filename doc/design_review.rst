@@ -185,27 +185,125 @@ its figures there are not judged.
    * - tt, 1.08 V, 85 C (tt_hot_lv)
      - follower gain 0.435, Sds21 4.48 dB and NF 4.74 dB miss (pending ``crossing_tt_hot_lv``).
 
+Review of the drawn core (D1 to D8)
+-----------------------------------
+
+The findings of the review of the first drawn core, each with its fix on the hand-placed
+redesign. Unless a row says otherwise, figures are from the **extracted** hand-placed core of
+commit 6d26177, one `signoff sim signoff/blunc.toml sp noise review_input power nodes model kick
+--corner tt,ss_hot,ff_hot,ff_cold,ss_cold --samples 0`, listed as tt / ss_hot / ff_hot /
+ff_cold / ss_cold; mismatch rows from `--samples 30` on the same commit; wiring from the bench
+`wiring` of signoff/blunc_core.toml on the same drawing. The sign-off run that the README names
+repeats them on the final commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it, and its figures
+   * - D1
+     - every RF node's pole inside the band on the first drawn core; Sds21 4.48 dB at ff_hot
+     - high
+     - a budget of every RF node before drawing (doc/bandwidth.md); the core placed by hand
+       (layout/blunc_core.py, 559 lines, no router): R1 abuts M1's drain, R3 the cascode's drain
+       bus, M2 sits under Cb2; the input side at a higher current density (M1 8 fingers at
+       0.75 mA), M3 at 120 fingers; the budgets of device metal and MIM plates that cannot be
+       drawn smaller are listed, not eased
+     - nodes at ss_hot: d1 134 fF (172 first drawn), d3 342 (380), s3 772 (934), C at x 459
+       (475); Sds21 7.79 / 6.61 / 6.63 / 8.40 / 8.47 dB; NF 3.61 / 4.30 / 4.28 / 3.20 / 3.00 dB;
+       wiring d1 15.7, rfin 35.7 fF met, g1 18.1, gp 34.4, gn 37.4, g3 93.8, d3 59.0, s3 103.1 fF
+       over their budgets (rows wiring_*, pending, doc/layout.md)
+   * - D2
+     - d3 to g3 13.7 fF, a Miller load on M3's gate
+     - high
+     - d3 leaves the stage at its east end, g3 runs from Cb3 on the west along the source strip;
+       a planted layout fault draws d3 along g3
+     - couple_d3_g3 0.36 fF (at most 3); the fault ``d3_beside_g3`` reads 7.76 fF and fails
+       that row (doc/layout.md); g3 to s3 8.4 fF, M3's gate bar under its own drain stripes,
+       misses couple_g3_s3 (pending)
+   * - D3
+     - out-of-reach records that claimed levers which were not tried
+     - medium
+     - the out_of_reach lists are off every row; item 41 of doc/failures.md and the attempt
+       records corrected; the rows are judged on the new design
+     - sds21, nf, mm_sds21 and mm_nf met: mm_sds21 lowest 6.40 dB, mm_nf highest 4.43 dB (30
+       samples at ss_hot)
+   * - D4
+     - the noise budget overrun in lines that nothing tracked (sinks, cascode)
+     - medium
+     - a budget at 3.1, 5 and 7 GHz by group (sinks included) in doc/bandwidth.md; the sinks at
+       2.15 mA with their gates coupled to the other output, so that their gm adds to the gain;
+       the bleed a fixed share of M3's current, so that the cascode keeps its gm
+     - F - 1 at 7 GHz at ss_hot 1.69 (1.97 first drawn; budget 1.6: missed, pending
+       noise_budget_7g); followers and sinks 0.51 (0.63), M1 group 0.40 (0.58)
+   * - D5
+     - headroom judged at nominal only, 3.7 mV of margin
+     - medium
+     - the power bench's probes draw no mismatch of their own; row mm_headroom (30 samples at
+       ss_cold, at least 100 mV); the bleed's supply route redrawn (60 to 12 ohm) and R3 at 70
+       ohm (doc/failures.md, items 67 and 69)
+     - headroom 187 / 115 / 115 / 219 / 118 mV; mm_headroom lowest 109.9 mV (ss_cold)
+   * - D6
+     - series peaking of the drains broke stability (mu 0.30 at ff_cold)
+     - high
+     - no series peaking of the drains; shunt peaking only where the budget needs it (L1, L3,
+       L2, each a blunc_ind outside the core), less capacitance first
+     - mu, lowest in 0.1 to 20 GHz, 1.31 / 1.28 / 1.29 / 1.35 / 1.30; ring ratio at most
+       6.7e-4 at the five corners
+   * - D7
+     - the boost lagged 51 to 82 degrees; the outputs 35 degrees apart
+     - high
+     - the boost's pole above the band: M1 at 8 fingers (less Cgd on g1), M2 at 16 fingers and
+       1.4 mA into R2 245 ohm with L2 3 nH in its feed, Lb 0.3 nH; then L1 7 nH and L3 3.6 nH for
+       the balance on the extracted core
+     - A at ss_hot -23.3 / -40.1 / -47.4 degrees at 3.1 / 5 / 7 GHz; phase imbalance at most
+       5.2 / 6.5 / 6.1 / 4.1 / 6.8 degrees, gain imbalance at most 0.67 / 0.87 / 0.55 / 0.55 /
+       0.51 dB (rows phase_balance and gain_balance, their out_of_reach lists removed)
+   * - D8
+     - rfin has no pad or ESD protection in any budget
+     - low (after the specification)
+     - recorded as the first step after the specification: the specification's rows are judged
+       without them; not built (pending input_pad_esd)
+     - the review's measurement on the first drawn core: C at x 610 fF, NF 4.25 / 5.25 dB at tt /
+       ss_hot, S11 -9.5 / -9.1 dB with the kit's diodes and 70 fF of pad; this design's C at x
+       is at most 544 fF (ff_cold), so the same load would take it to about 690 fF, over its
+       600 fF budget: the input needs room made for them
+
+The lesser findings: the core is now 183.4 x 200.9 um (36,835 um2, 25 % less than 190.5 x 256.6
+um), not the plan's 150 x 150 um (pending area_plan); the inner d3 route has one figure,
+0.212 ohm, written by blunc.routes in blocks/blunc_routes.spice; ratio_cs's text says that it
+reads the vdd_cs pin with the bleed's replica, and ratio_sf's text and its post step agree (86 x
+iref, 43 a side); blunc_core.toml judges C at x at all five corners; the reference current's
+tolerance is stated: 50 uA within 5 % (47.5 to 52.5 uA) holds power within 18 mW at tt
+(15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA, power bench at tt with --at iref, commit
+bcbf5a9, extracted core); the model's M1-residual fault is now seen by row model_m1group.
+
 Planted faults
 --------------
 
 Each is a patch that signoff's faults check applies to a copy of the project, whose first lines
-say that it is a deliberate test bug; the two that touch the core rebuild its GDS, routes and LVS
-netlist in the copy. In the signoff run on commit 71dae12 the faults check passed 4 of 5: each
-fault but the model's turned its row from pass to fail.
+say that it is a deliberate test bug; those that touch the core rebuild its GDS, routes and LVS
+netlist in the copy. Figures from `signoff sim` of the named bench on patched copies of commit
+e1ebf41 (extracted core), each row judged as the faults check judges it; the faults check of the
+sign-off run of signoff/blunc.toml on commit 5da37bf caught all five of its own (its figures: sds21_5g_low 4.62 dB at ss_hot,
+ratio_cs -19.1 % at ss_cold, headroom 52.9 mV at ff_hot, model_m1group 54.4 % at ss_cold, ring
+0.0107 at ff_cold).
 
-- ``m3_gate_on_bias`` (tests/faults/m3_gate_on_bias.patch): M3's gate wired to its bias line
-  instead of to Cb3, so M3 gets no signal. It must fail ``sds21_5g_low``: a patched copy read
-  Sds21 3.87 dB at 5 GHz at tt (at least 6; extracted core, the sp run of a patched copy of commit
-  a5e5f03, Cb3 then 55 x 54 um). It replaces the first cut's ``open_m3_input``, whose
-  Cb3 plate tied to ground the layout script cannot draw, and whose row, ``nf``, already misses
-  at ss_hot and ff_hot without it.
-- ``thin_m3_source_return``: see F5; fails ``ratio_cs``.
-- ``boost_loop_rings``: see R8; fails ``ring``.
-- ``r3_off_balance``: R3 drawn 20 % long (82 against 70 ohm at tt), off the balance
-  k*gm3*R3 = R1/Rs. It moves the model: the M1-group term at 5 GHz 0.22 to 0.29 at ss_hot and
-  0.23 to 0.29 at ff_hot (model bench on a patched copy). It must fail ``headroom``: the extra
-  drop across R3 leaves the cascode 55 to 72 mV beyond Vdsat at ss_cold, ss_hot and ff_hot
-  (power bench on the copy; at least 100). Caught in that run.
-- ``model_drops_m1_residual``: the model without M1's residual term. Aimed at ``model_nf``, which
-  does not catch it: F_m1 is 0.05 to 0.11 at 5 GHz, 0.1 to 0.2 dB of NF, under the row's 0.5 dB
-  (doc/failures.md, item 45). A listed miss in signoff/pending.
+- ``m3_gate_on_bias``: M3's gate wired to its bias line instead of to Cb3, in the schematic and
+  the drawing. It fails ``sds21_5g_low``: 4.50 dB at 5 GHz at ss_hot (at least 6).
+- ``thin_m3_source_return``: gnd_cs drawn to its pin as a 0.3 um strap (4.82 ohm). It fails
+  ``ratio_cs``: -18.3 % at ss_hot (within 10).
+- ``r3_off_balance``: R3 drawn 20 % high (8.33 um wide). It fails ``headroom``: the cascode 36.5
+  mV beyond Vdsat at ff_hot (at least 100; run on commit e1ebf41 with R3 at 67 ohm, the patch
+  since regenerated for 70 ohm).
+- ``model_drops_m1_residual``: the model without M1's residual term. It fails
+  ``model_m1group``: 49.1 % at ss_hot (at most 20; the model holds 3.3 % or less at the five
+  corners).
+- ``d3_beside_g3`` (signoff/blunc_core.toml): d3 drawn along g3. It fails ``couple_d3_g3``:
+  7.76 fF (at most 3).
+- ``boost_loop_rings``: Lb 40 nH. It fails ``ring``: 0.0107 at ff_cold (at most 0.01), a small
+  margin on this well-damped loop (doc/failures.md, item 70).

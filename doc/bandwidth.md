@@ -74,3 +74,64 @@ NF 4.72 dB at 7 GHz at ss_hot, 4.81 dB at ff_hot. At 7 GHz the output stage (fol
 sinks, 0.63) is the largest part, then the M1 group (0.58: M1 with M2, R2 and Lb, whose noise
 cancels only while the drains track), M3 and the cascode with the bleed. The sinks carry as much
 as the followers: their gm (17 to 20 mS) equals the followers' at the same current.
+
+## The redesign, placed by hand
+
+Extracted core of commit 6d26177 (the hand-placed core, layout/blunc_core.py), with its route
+resistances; `signoff sim signoff/blunc.toml sp noise review_input power nodes model kick --corner
+tt,ss_hot,ff_hot,ff_cold,ss_cold --samples 0`. The schematic loads are from `signoff sim
+signoff/blunc.toml nodes --corner ss_hot --schematic` on commit bcbf5a9 (the same devices, R3 67
+instead of 70 ohm). Wiring is the `wiring` bench of signoff/blunc_core.toml on the same drawing.
+
+### RF nodes at ss_hot
+
+| node | resistance | load, schematic | load, extracted | wiring, extracted | wiring budget | pole, schematic / extracted | peaking |
+|---|---|---|---|---|---|---|---|
+| x (rfin) | Rs in parallel with the matched input, 25 ohm | C at x 395 fF | 459 fF | rfin 36 fF | 40 fF | resonated by L0 (2.4 nH) at 4.8 GHz | L0 |
+| d2 with y and g1 | R2 245 ohm and its 5.8 ohm route | - (reads inductive) | 39 fF | d2 12, y 21, g1 18 fF | g1 15 fF | - / 16 GHz | L2 3 nH shunt, L2/(R2^2 C) = 1.2; Lb 0.3 nH |
+| d1 with gp | R1 with its route, 218 ohm | 89 fF | 134 fF | d1 16, gp 34 fF | 20, 20 fF | 8.2 / 5.5 GHz | L1 7 nH shunt, L1/(R1^2 C) = 1.1 |
+| d3 with gn | R3 70 ohm and its 1.6 ohm route | 257 fF | 342 fF | d3 59, gn 37 fF | 50, 20 fF | 8.6 / 6.5 GHz | L3 3.6 nH shunt, L3/(R3^2 C) = 2.1 |
+| s3 | 1/gm of the cascode, about 21 ohm | 664 fF | 772 fF | 103 fF | 70 fF | 11.4 / 9.8 GHz | none |
+| g3 | Cb3 divider from x (k 0.91 at 5 GHz) | - | - | 94 fF; d3-g3 0.36, g3-s3 8.4 fF | 70 fF; 3, 3 fF | - | - |
+| outp, outn | 1/(gm + gmb) of the follower, in parallel with 25 ohm | 81, 174 fF | 166, 234 fF | 45, 47 fF | - | above 25 GHz | none |
+
+Against the first drawn core at ss_hot: d1 134 fF against 172 fF (pole 5.5 against 4.6 GHz,
+with R1 218 against 200 ohm), d3 342 against 380 fF, s3 772 against 934 fF, C at x 459 against
+475 fF with M3 at 120 fingers instead of 144. The wiring misses are device metal and MIM plates
+(doc/layout.md); the routes themselves are a few fF a net.
+
+The boost's A at ss_hot, extracted: magnitude 2.06 / 1.83 / 1.68 at 3.1 / 5 / 7 GHz, phase
+-23.3 / -40.1 / -47.4 degrees (the first drawn core: -50.8 / -68.5 / -82.3); ff_hot -23.2 /
+-39.7 / -46.8 degrees. The drains at ss_hot: h1 = v(d1)/v(x) 5.05 / 5.38 / 3.45 and h3 =
+-v(d3)/v(x) 5.70 / 6.13 / 3.91. The outputs stay within 6.8 degrees and 0.87 dB of each other
+over the band at the five corners (sp bench, rows phase_balance and gain_balance).
+
+### Noise factor by group, extracted
+
+F - 1 from the noise bench with `--terms` on the same extracted core (the five-corner run above).
+
+| group | ss_hot 3.1 | 5 | 7 GHz | ff_hot 3.1 | 5 | 7 GHz |
+|---|---|---|---|---|---|---|
+| M1 and its gate resistor | 0.014 | 0.068 | 0.199 | 0.012 | 0.067 | 0.196 |
+| M2, R2, Lb, L2 | 0.124 | 0.069 | 0.196 | 0.119 | 0.071 | 0.203 |
+| M3 | 0.540 | 0.368 | 0.326 | 0.512 | 0.347 | 0.308 |
+| cascode and bleed | 0.125 | 0.142 | 0.207 | 0.127 | 0.143 | 0.208 |
+| followers | 0.105 | 0.104 | 0.276 | 0.102 | 0.105 | 0.277 |
+| sinks and their gate resistors | 0.086 | 0.088 | 0.234 | 0.085 | 0.090 | 0.239 |
+| R1 | 0.239 | 0.143 | 0.067 | 0.234 | 0.141 | 0.065 |
+| R3 | 0.095 | 0.042 | 0.027 | 0.090 | 0.040 | 0.026 |
+| L0, L1, L3 | 0.196 | 0.127 | 0.111 | 0.195 | 0.126 | 0.110 |
+| bias | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 |
+| routes | 0.053 | 0.036 | 0.030 | 0.053 | 0.036 | 0.030 |
+| other (gate resistors of M2, M3 and the followers, MIMs) | 0.015 | 0.017 | 0.018 | 0.015 | 0.017 | 0.018 |
+| F - 1 | 1.592 | 1.204 | 1.693 | 1.544 | 1.185 | 1.682 |
+
+NF 4.30 dB at 7 GHz at ss_hot (4.72 on the first drawn core), 4.28 dB at ff_hot (4.81); 4.06
+and 4.14 dB at 3.1 GHz. The budget's F - 1 of at most 1.6 at 7 GHz at ss_hot is met at 3.1 GHz
+(1.59) and missed at 7 GHz (1.69, listed in signoff/pending as noise_budget_7g). At 7 GHz the
+output stage is still the largest part (followers and sinks 0.51, against 0.63), then M3
+(0.33) and the M1 group (M1 with M2, R2, Lb and L2: 0.40, against 0.58). The sinks now drive
+the other output through their gate capacitors, so their gm is signal as well as noise
+(doc/failures.md, item 63); the bleed is a fixed share of M3's current and the cascode keeps
+its gm. At 3.1 GHz M3's own term (0.54) is the largest, and L0 at 2.4 nH evens the band's two
+edges (doc/failures.md, item 68).

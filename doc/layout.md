@@ -62,7 +62,7 @@ listed in signoff/pending (`sf_interdigitation`).
 
 `python3 -m blunc.wiring` sums the extracted C lines on each RF net (plates and device metal
 included); signoff/blunc_core.toml judges them against the architecture's budgets (rows
-wiring_* and couple_*, bench `wiring`). Extraction of commit 6d26177 (fF):
+wiring_* and couple_*, bench `wiring`). Extraction of commit 5da37bf (fF; the wiring bench of its sign-off run):
 
 | net | wiring | budget | what holds it |
 |---|---|---|---|
@@ -71,7 +71,7 @@ wiring_* and couple_*, bench `wiring`). Extraction of commit 6d26177 (fF):
 | g1 | 18.1 | 15 | M1's gate ears and Cg1's plate lead; 10.5 of it to vss |
 | gp, gn | 34.4, 37.4 | 20 | Csf's Metal5 plate alone, about 27 fF to the substrate |
 | g3 | 93.8 | 70 | Cb3's Metal5 plate, 49.5 fF to vss, and M3's own gate metal to its source, 23.3 |
-| d3 | 59.1 | 50 | the cascode's drain stripes beside its source stripes (s3, 32 fF) |
+| d3 | 59.0 | 50 | the cascode's drain stripes beside its source stripes (s3, 32 fF) |
 | s3 | 103.1 | 70 | device metal: the cascode's stripes (d3 32) and M3's (gnd_cs 31), the cascode's gate (16) |
 | d3-g3 | 0.36 | 3 | met |
 | g3-s3 | 8.4 | 3 | M3's gate bar under its drain stripes |
@@ -131,3 +131,15 @@ Planted layout faults (each a patch that a test applies to a copy, tests/faults/
   and row ratio_cs fails (-18.3 % at ss_hot, power bench on a patched copy of commit e1ebf41).
 - `m3_gate_on_bias` and `r3_off_balance` redraw M3's gate and R3 with the schematic; see
   doc/design_review.rst.
+
+## Ports against the architecture's table
+
+The blocks' and the core's ports differ from the architecture's table of blocks, each for a
+reason written beside it in the blocks: every block's ground is named vss (a pin named gnd is
+ngspice's ground, so a route in series with it would reach no bench); blunc_cs has vdd_cs (the
+bleed's supply) and gnd_cs (M3's own source return, with its own route to the macro's gnd);
+blunc_cg, blunc_boost, blunc_cs and blunc_sf bring their internal RF nets (g1, g2, g3 and s3, gp,
+gn, sbp, sbn) out as ports, so that the core's nets keep those names for LVS, the wiring bench
+and the probes of the benches; the core has vdd_cs and gnd_cs besides the table's pins, and its
+ground pin is vss. The macro adds L2 (R2's feed, from vdd_bst) to the table's four inductors,
+and blunc_routes between the macro's pins and the core's.
