@@ -164,9 +164,9 @@ noise bench's grouping by name cannot split it.
 Crossings of the ranges
 -----------------------
 
-``make crossings`` ran power, review_input, sf, sp and noise once on the extracted core of
-commit b14431d at four crossings that the five corners leave out. Power is bound at tt only, so
-its figures there are not judged.
+``make crossings`` ran power, review_input, sf, sp and noise once on the extracted hand-placed
+core of commit 7108b62 at four crossings that the five corners leave out. Power is bound at tt
+only, so its figures there are not judged.
 
 .. list-table::
    :header-rows: 1
@@ -175,15 +175,17 @@ its figures there are not judged.
    * - crossing
      - result
    * - ss, 1.32 V, -20 C, resistors wcs (ss_cold_hv)
-     - S11, Sds21 (6.73 dB), NF (3.07 dB), headroom, ratios, k, C at x, follower gain held;
-       power 18.41 mW; balance rows and s11_wide miss as at the corners.
+     - every row held (Sds21 8.88 dB, NF 3.03 dB, headroom 236 mV); power 18.61 mW; s11_wide
+       misses as at the corners.
    * - ss, 1.08 V, 85 C, resistors bcs (ss_hot_lowr)
-     - headroom 84.4 mV (M3), follower gain 0.428, Sds21 4.65 dB and NF 4.64 dB miss (pending
-       ``crossing_ss_hot_lowr``).
+     - gain imbalance 1.29 dB misses the own row gain_balance (pending
+       ``crossing_ss_hot_lowr``); Sds21 6.62 dB, NF 4.32 dB, headroom 102.8 mV, phase imbalance
+       3.3 degrees held.
    * - ff, 1.32 V, -20 C, resistors wcs (ff_cold_highr)
-     - every row held but the balance rows and s11_wide; power 18.53 mW.
+     - every row held; power 18.80 mW.
    * - tt, 1.08 V, 85 C (tt_hot_lv)
-     - follower gain 0.435, Sds21 4.48 dB and NF 4.74 dB miss (pending ``crossing_tt_hot_lv``).
+     - every row held: Sds21 6.57 dB, NF 4.31 dB, headroom 131.8 mV, gain imbalance 0.88 dB,
+       follower gain 0.497.
 
 Review of the drawn core (D1 to D8)
 -----------------------------------
