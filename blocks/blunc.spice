@@ -7,10 +7,11 @@ Xcore rfin_c y d2 n1_c n3_c outp outn iref vdd_bst_c vdd_cs_c vdd_sf_c vdd_bias 
 Xroutes rfin rfin_c gnd gnd_c gnd gnd_cs_c n1 n1_c n3 n3_c n2 vdd_bst_c vdd_cs vdd_cs_c
 + vdd_sf vdd_sf_c blunc_routes
 * L0: DC return of x (M1's source) and resonance of x's capacitance near the band's geometric
-* centre. On the extracted hand-placed core (C at x 441 fF at ss_hot) 2.2 nH left NF at ss_hot
-* 4.37 / 4.21 dB at 3.1 / 7 GHz, M3's uncancelled term largest at the low edge; 2.4 nH evens it
-* to 4.17 / 4.24 dB with S11 -10.6 dB (2.3 nH: 4.26 / 4.22; 2.5 nH: 4.09 / 4.25).
-XL0 rfin gnd blunc_ind l=2.4n
+* centre. On the extracted hand-placed core (C at x 459 fF at ss_hot) 2.2 nH left NF at ss_hot
+* 4.37 / 4.21 dB at 3.1 / 7 GHz, M3's uncancelled term largest at the low edge; 2.3 nH reads
+* 4.23 / 4.29 dB with S11 about -10 dB (2.4 nH: 4.14 / 4.30; 2.5 nH: 4.09 / 4.25 before the
+* supply routes were redrawn).
+XL0 rfin gnd blunc_ind l=2.3n
 * Lb: the short link from the boost's output to Cg1's plate, 0.3 nH: with L2 it adds a little
 * series peaking; 1 nH and more lag A (4 nH, the old series peaking alone, lagged it 49 degrees
 * at 3.1 GHz with R2 at 300 ohm).

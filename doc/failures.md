@@ -359,7 +359,8 @@ extraction of the hand-placed core (commits 109f36f and 24141b8), unless said ot
 68. **L0 at 2.2 nH left NF at ss_hot 0.16 dB higher at 3.1 GHz than at 7 GHz** on the extracted
     core (4.37 / 4.21 dB), M3's uncancelled term (0.57 of F - 1 at 3.1 GHz) largest at the low
     edge. Fix: L0 2.4 nH, which moves x's resonance down: 4.17 / 4.24 dB, S11 -10.6 dB (2.3 nH:
-    4.26 / 4.22 dB; 2.5 nH: 4.09 / 4.25 dB).
+    4.26 / 4.22 dB; 2.5 nH: 4.09 / 4.25 dB). After the supply routes were redrawn (item 69) 2.4
+    nH read 4.14 / 4.30 dB, so L0 went to 2.3 nH: 4.23 / 4.29 dB (2.35 nH: 4.18 / 4.30 dB).
 69. **The boost's and the bleed's supply routes read 25 and 60 ohm.** Both came down from the
     north edge on 1 um Metal4 and 0.5 um Metal3 (the bleed's 1.6 mA at 3.2 mA a micron on that
     Metal3). The bleed's supply drop took the cascode's headroom at ff_hot (item 67). Fix: vdd_bst
