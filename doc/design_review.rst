@@ -291,9 +291,9 @@ Each is a patch that signoff's faults check applies to a copy of the project, wh
 say that it is a deliberate test bug; those that touch the core rebuild its GDS, routes and LVS
 netlist in the copy. Figures from `signoff sim` of the named bench on patched copies of commit
 e1ebf41 (extracted core), each row judged as the faults check judges it; the faults check of the
-sign-off run of signoff/blunc.toml on commit 5da37bf caught all five of its own (its figures: sds21_5g_low 4.62 dB at ss_hot,
-ratio_cs -19.1 % at ss_cold, headroom 52.9 mV at ff_hot, model_m1group 54.4 % at ss_cold, ring
-0.0107 at ff_cold).
+sign-off run of signoff/blunc.toml on commit 84f3532 caught four of its five: sds21_5g_low
+4.56 dB at ss_hot, headroom 52.9 mV at ff_hot, ratio_cs -19.1 % at ss_cold, model_m1group 55.4 %
+at ss_cold.
 
 - ``m3_gate_on_bias``: M3's gate wired to its bias line instead of to Cb3, in the schematic and
   the drawing. It fails ``sds21_5g_low``: 4.50 dB at 5 GHz at ss_hot (at least 6).
@@ -307,5 +307,7 @@ ratio_cs -19.1 % at ss_cold, headroom 52.9 mV at ff_hot, model_m1group 54.4 % at
   corners).
 - ``d3_beside_g3`` (signoff/blunc_core.toml): d3 drawn along g3. It fails ``couple_d3_g3``:
   7.76 fF (at most 3).
-- ``boost_loop_rings``: Lb 40 nH. It fails ``ring``: 0.0107 at ff_cold (at most 0.01), a small
-  margin on this well-damped loop (doc/failures.md, item 70).
+- ``boost_loop_rings``: Lb 40 nH. Not caught on this design: the ring ratio reads 0.0040 at
+  ff_cold (at most 0.01) in the faults check of the sign-off run on commit 84f3532 (0.0107, caught,
+  with L0 at 2.4 nH on commit 5da37bf); the redesigned loop is well damped (doc/failures.md, item
+  70). A listed miss in signoff/pending.

@@ -51,7 +51,7 @@ the two drains while the common-gate device's channel noise appears in phase and
 Every figure below is from the **extracted core** (blunc_core placed by hand in
 layout/blunc_core.py and extracted by signoff, capacitance only, with the route resistances of
 blocks/blunc_routes.spice and the inductors as blunc_ind with Q = 8), from the sign-off run
-`make signoff` (`signoff run signoff/blunc.toml`) on a clean clone of commit 5da37bf
+`make signoff` (`signoff run signoff/blunc.toml`) on a clean clone of commit 84f3532
 (build/signoff/blunc), without mismatch unless a row says so; the model's rows are the model
 bench's of that run. Corners: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (ff, 1.08 V, 85
 C, resistors and capacitors wcs), ff_cold (1.32 V, -20 C), ss_cold (1.08 V, -20 C). Margin is
@@ -64,29 +64,29 @@ group.
 
 | figure (bench) | limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | margin | met |
 |---|---|---|---|---|---|---|---|---|
-| S11, worst in 3.1 to 7 GHz, dB (sp) | **at most -8** | -11.52 | -10.86 | -11.33 | -11.47 | -10.95 | 2.86 dB | yes |
-| Sds21, lowest in 3.1 to 7 GHz, dB (sp) | **at least 6** | 7.79 | 6.61 | 6.63 | 8.40 | 8.47 | 0.61 dB | yes |
-| NF, worst in 3.1 to 7 GHz, dB (noise) | **at most 4.5** | 3.61 | 4.30 | 4.28 | 3.20 | 3.00 | 0.20 dB | yes |
-| NF at 5 GHz, dB (noise) | - | 2.87 | 3.43 | 3.39 | 2.50 | 2.39 | - | - |
-| mu, lowest in 0.1 to 20 GHz (sp) | **above 1** | 1.315 | 1.281 | 1.291 | 1.353 | 1.297 | 0.281 | yes |
-| gain error of a -24 dBm tone at 5 GHz, dB (p1db) | **at most 1** | 0.134 | 0.145 | 0.142 | 0.143 | 0.174 | 0.83 dB | yes |
-| Sds21 at 5 GHz, dB (sp) | **6 to 40** | 12.51 | 11.16 | 11.14 | 13.37 | 13.01 | 5.14 dB | yes |
+| S11, worst in 3.1 to 7 GHz, dB (sp) | **at most -8** | -10.91 | -10.29 | -10.72 | -11.42 | -10.40 | 2.29 dB | yes |
+| Sds21, lowest in 3.1 to 7 GHz, dB (sp) | **at least 6** | 7.80 | 6.62 | 6.64 | 8.41 | 8.48 | 0.62 dB | yes |
+| NF, worst in 3.1 to 7 GHz, dB (noise) | **at most 4.5** | 3.60 | 4.29 | 4.27 | 3.18 | 3.07 | 0.21 dB | yes |
+| NF at 5 GHz, dB (noise) | - | 2.88 | 3.44 | 3.40 | 2.51 | 2.40 | - | - |
+| mu, lowest in 0.1 to 20 GHz (sp) | **above 1** | 1.315 | 1.282 | 1.291 | 1.353 | 1.297 | 0.282 | yes |
+| gain error of a -24 dBm tone at 5 GHz, dB (p1db) | **at most 1** | 0.134 | 0.145 | 0.142 | 0.142 | 0.173 | 0.83 dB | yes |
+| Sds21 at 5 GHz, dB (sp) | **6 to 40** | 12.50 | 11.15 | 11.13 | 13.37 | 13.00 | 5.13 dB | yes |
 | Sds21 at 5 GHz, spread over the corners | **at most 3 dB** | - | - | - | - | - | 0.76 dB (2.24 dB) | yes |
 | supply power, buffers and bias, mW (power) | **at most 18 at tt** | 16.92 | (14.88) | (15.27) | (18.84) | (14.93) | 1.08 mW | yes |
-| ring ratio after kicks (kick) | **at most 0.01** | 6.7e-4 | 6.6e-4 | 6.7e-4 | 6.7e-4 | 6.0e-4 | 0.0093 | yes |
-| stage currents 20 us after the ramp, worst error, % (startup) | **at most 10** | 4.26 | 2.98 | 4.57 | 5.17 | 2.96 | 4.8 % | yes |
-| bias lines' overshoot after a 10 % step, % (startup) | **at most 25** | 3.96 | 3.05 | 3.54 | 4.40 | 3.56 | 20.6 % | yes |
-| model NF minus extracted NF at 5 GHz, dB (model) | **at most 0.5** | 0.056 | 0.057 | 0.056 | 0.054 | 0.054 | 0.44 dB | yes |
-| two-tone IIP3 at 6 GHz, dBm (model, stretch) | **at least -10** | -3.79 | -3.46 | -3.06 | -3.97 | -4.47 | 5.5 dB | yes |
-| SFDR in 500 MHz, dB (model, printed) | - | 53.53 | 53.38 | 53.67 | 53.66 | 53.39 | - | - |
-| S11 to 10.6 GHz, dB (sp, stretch) | **at most -8** | -7.07 | -6.58 | -6.71 | -7.24 | -7.14 | -1.42 dB | no (printed) |
+| ring ratio after kicks (kick) | **at most 0.01** | 6.7e-4 | 6.6e-4 | 6.7e-4 | 6.8e-4 | 6.0e-4 | 0.0093 | yes |
+| stage currents 20 us after the ramp, worst error, % (startup) | **at most 10** | 4.35 | 2.98 | 4.66 | 5.27 | 3.06 | 4.7 % | yes |
+| bias lines' overshoot after a 10 % step, % (startup) | **at most 25** | 3.96 | 3.05 | 3.54 | 4.39 | 3.56 | 20.6 % | yes |
+| model NF minus extracted NF at 5 GHz, dB (model) | **at most 0.5** | 0.056 | 0.058 | 0.057 | 0.054 | 0.055 | 0.44 dB | yes |
+| two-tone IIP3 at 6 GHz, dBm (model, stretch) | **at least -10** | -3.79 | -3.45 | -3.05 | -3.97 | -4.47 | 5.5 dB | yes |
+| SFDR in 500 MHz, dB (model, printed) | - | 53.53 | 53.37 | 53.66 | 53.65 | 53.39 | - | - |
+| S11 to 10.6 GHz, dB (sp, stretch) | **at most -8** | -7.16 | -6.68 | -6.81 | -7.33 | -7.23 | -1.32 dB | no (printed) |
 | least Vds - Vdsat of the RF devices and sinks, mV (power, own row) | at least 100 | 187.1 | 114.6 | 114.9 | 219.1 | 117.9 | 14.6 mV | yes |
-| stage currents against their ratios of iref, % (power, own rows) | within 10 | -1.5 to +4.3 | -3.0 to +2.1 | -1.0 to +4.6 | -0.8 to +5.2 | -2.8 to +3.0 | 4.8 % | yes |
+| stage currents against their ratios of iref, % (power, own rows) | within 10 | -1.5 to +4.4 | -3.0 to +2.2 | -1.0 to +4.7 | -0.8 to +5.3 | -2.8 to +3.1 | 4.7 % | yes |
 | k = v(g3)/v(x) at 5 GHz (review_input, own row) | at least 0.85 | 0.895 | 0.910 | 0.907 | 0.877 | 0.906 | 0.027 | yes |
-| C at x, largest at 3.1, 5, 7 GHz, fF (review_input, own row) | at most 600 | 510 | 494 | 510 | 544 | 463 | 56 fF | yes |
-| largest phase imbalance, 3.1 to 7 GHz, deg (sp, own row) | at most 10 | 5.19 | 6.52 | 6.12 | 4.13 | 6.82 | 3.2 deg | yes |
-| largest gain imbalance, 3.1 to 7 GHz, dB (sp, own row) | at most 1 | 0.67 | 0.87 | 0.55 | 0.55 | 0.51 | 0.13 dB | yes |
-| model's M1-group term against the noise bench at 5 GHz, error % (model, own row) | at most 20 | 0.88 | 0.30 | 0.54 | 0.50 | 2.24 | 17.8 % | yes |
+| C at x, largest at 3.1, 5, 7 GHz, fF (review_input, own row) | at most 600 | 510 | 494 | 509 | 544 | 463 | 56 fF | yes |
+| largest phase imbalance, 3.1 to 7 GHz, deg (sp, own row) | at most 10 | 5.19 | 6.51 | 6.11 | 4.13 | 6.82 | 3.2 deg | yes |
+| largest gain imbalance, 3.1 to 7 GHz, dB (sp, own row) | at most 1 | 0.67 | 0.87 | 0.54 | 0.55 | 0.50 | 0.13 dB | yes |
+| model's M1-group term against the noise bench at 5 GHz, error % (model, own row) | at most 20 | 1.06 | 0.35 | 0.60 | 0.76 | 2.52 | 17.5 % | yes |
 | follower gain from d1 at 5 GHz (sf, printed) | 0.45 wanted | 0.534 | 0.496 | 0.515 | 0.558 | 0.538 | 0.046 | yes |
 
 Power is bound at tt only; the other corners' figures are in brackets. The reference current's
@@ -94,10 +94,10 @@ tolerance: 50 uA within 5 % (47.5 to 52.5 uA) holds power within 18 mW at tt; po
 iref at 0.33 mW a microampere (15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA, power bench at tt
 with `--at iref=45u,55u`, commit bcbf5a9, extracted core).
 
-Under mismatch (30 fixed samples, same run): Sds21's lowest sample 6.40 dB at ss_hot (row
-mm_sds21, at least 6: yes); NF's highest sample 4.43 dB at ss_hot (row mm_nf, at most 4.5: yes);
+Under mismatch (30 fixed samples, same run): Sds21's lowest sample 6.41 dB at ss_hot (row
+mm_sds21, at least 6: yes); NF's highest sample 4.41 dB at ss_hot (row mm_nf, at most 4.5: yes);
 power's highest sample 17.41 mW at tt (row mm_power: yes); the least headroom 109.9 mV at ss_cold
-(row mm_headroom, at least 100: yes). Gain imbalance at 5 GHz -1.09 to -0.07 dB and phase
+(row mm_headroom, at least 100: yes). Gain imbalance at 5 GHz -1.09 to -0.06 dB and phase
 imbalance -3.75 to -1.04 deg (mean minus and plus 3 sigma, tt). Stage current spreads
 (sigma/mean at tt): cg 0.047, boost 0.037, cs 0.033, sf 0.021 (0.04 wanted: cg over, listed in
 signoff/pending).
@@ -107,7 +107,7 @@ clean, C at x of the core alone within 600 fF at the five corners; its wiring ro
 device metal and MIM plates exceed the architecture's budgets (doc/layout.md, listed in
 signoff/pending).
 
-Currents at tt (power): M1 0.782 mA, M2 1.382 mA, the cancelling stage's pin 6.798 mA (M3 and
+Currents at tt (power): M1 0.783 mA, M2 1.382 mA, the cancelling stage's pin 6.798 mA (M3 and
 the bleed's replica), follower pair 4.238 mA, bias 0.853 mA, reference 0.050 mA.
 
 ## Views
@@ -134,7 +134,7 @@ doc/layout.md.
 | pin | what |
 |---|---|
 | rfin | 50 ohm single-ended input, at 0 V DC through L0 |
-| outp, outn | differential output, source followers into 2 x 50 ohm, at 0.32 to 0.64 V DC over the corners (power bench of the sign-off run on commit 5da37bf, extracted core) |
+| outp, outn | differential output, source followers into 2 x 50 ohm, at 0.32 to 0.64 V DC over the corners (power bench of the sign-off run on commit 84f3532, extracted core) |
 | iref | reference current in, 50 uA from the supply (drawn by the bias network) |
 | vdd_cg, vdd_bst, vdd_cs, vdd_sf, vdd_bias | supplies of the common-gate, boost, cancelling, follower stages and the bias network, 1.08 to 1.32 V |
 | gnd | ground; inside the macro M3's source returns on its own route (gnd_cs) to it, and the core's ground pin (vss) on another |

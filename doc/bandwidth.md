@@ -87,7 +87,7 @@ instead of 70 ohm). Wiring is the `wiring` bench of signoff/blunc_core.toml on t
 
 | node | resistance | load, schematic | load, extracted | wiring, extracted | wiring budget | pole, schematic / extracted | peaking |
 |---|---|---|---|---|---|---|---|
-| x (rfin) | Rs in parallel with the matched input, 25 ohm | C at x 395 fF | 459 fF | rfin 36 fF | 40 fF | resonated by L0 (2.4 nH) at 4.8 GHz | L0 |
+| x (rfin) | Rs in parallel with the matched input, 25 ohm | C at x 395 fF | 459 fF | rfin 36 fF | 40 fF | resonated by L0 (2.3 nH) at 4.9 GHz | L0 |
 | d2 with y and g1 | R2 245 ohm and its 5.8 ohm route | - (reads inductive) | 39 fF | d2 12, y 21, g1 18 fF | g1 15 fF | - / 16 GHz | L2 3 nH shunt, L2/(R2^2 C) = 1.2; Lb 0.3 nH |
 | d1 with gp | R1 with its route, 218 ohm | 89 fF | 134 fF | d1 16, gp 34 fF | 20, 20 fF | 8.2 / 5.5 GHz | L1 7 nH shunt, L1/(R1^2 C) = 1.1 |
 | d3 with gn | R3 70 ohm and its 1.6 ohm route | 257 fF | 342 fF | d3 59, gn 37 fF | 50, 20 fF | 8.6 / 6.5 GHz | L3 3.6 nH shunt, L3/(R3^2 C) = 2.1 |
@@ -108,30 +108,31 @@ over the band at the five corners (sp bench, rows phase_balance and gain_balance
 
 ### Noise factor by group, extracted
 
-F - 1 from the noise bench with `--terms` on the same extracted core (the five-corner run above).
+F - 1 from the noise bench with `--terms` of the sign-off run on commit 84f3532 (extracted core,
+L0 2.3 nH; the node table above is of commit 6d26177, with L0 2.4 nH, which the node loads do
+not see: the nodes bench opens L0).
 
-| group | ss_hot 3.1 | 5 | 7 GHz | ff_hot 3.1 | 5 | 7 GHz |
+| group | ss_hot 3.1 | ss_hot 5 | ss_hot 7 GHz | ff_hot 3.1 | ff_hot 5 | ff_hot 7 GHz |
 |---|---|---|---|---|---|---|
-| M1 and its gate resistor | 0.014 | 0.068 | 0.199 | 0.012 | 0.067 | 0.196 |
-| M2, R2, Lb, L2 | 0.124 | 0.069 | 0.196 | 0.119 | 0.071 | 0.203 |
-| M3 | 0.540 | 0.368 | 0.326 | 0.512 | 0.347 | 0.308 |
-| cascode and bleed | 0.125 | 0.142 | 0.207 | 0.127 | 0.143 | 0.208 |
-| followers | 0.105 | 0.104 | 0.276 | 0.102 | 0.105 | 0.277 |
-| sinks and their gate resistors | 0.086 | 0.088 | 0.234 | 0.085 | 0.090 | 0.239 |
-| R1 | 0.239 | 0.143 | 0.067 | 0.234 | 0.141 | 0.065 |
-| R3 | 0.095 | 0.042 | 0.027 | 0.090 | 0.040 | 0.026 |
-| L0, L1, L3 | 0.196 | 0.127 | 0.111 | 0.195 | 0.126 | 0.110 |
+| M1 and its gate resistor | 0.016 | 0.065 | 0.195 | 0.015 | 0.064 | 0.192 |
+| M2, R2, Lb, L2 | 0.142 | 0.066 | 0.189 | 0.136 | 0.069 | 0.196 |
+| M3 | 0.554 | 0.372 | 0.326 | 0.525 | 0.351 | 0.309 |
+| cascode and bleed | 0.128 | 0.143 | 0.207 | 0.130 | 0.144 | 0.208 |
+| followers | 0.107 | 0.105 | 0.275 | 0.103 | 0.105 | 0.276 |
+| sinks and their gate resistors | 0.088 | 0.088 | 0.234 | 0.087 | 0.091 | 0.239 |
+| R1 | 0.242 | 0.144 | 0.067 | 0.237 | 0.142 | 0.065 |
+| R3 | 0.097 | 0.042 | 0.027 | 0.092 | 0.040 | 0.026 |
+| L0, L1, L3 | 0.204 | 0.131 | 0.114 | 0.203 | 0.130 | 0.113 |
 | bias | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 | 0.001 |
-| routes | 0.053 | 0.036 | 0.030 | 0.053 | 0.036 | 0.030 |
+| routes | 0.054 | 0.036 | 0.030 | 0.054 | 0.036 | 0.031 |
 | other (gate resistors of M2, M3 and the followers, MIMs) | 0.015 | 0.017 | 0.018 | 0.015 | 0.017 | 0.018 |
-| F - 1 | 1.592 | 1.204 | 1.693 | 1.544 | 1.185 | 1.682 |
+| F - 1 | 1.647 | 1.209 | 1.684 | 1.597 | 1.190 | 1.673 |
 
-NF 4.30 dB at 7 GHz at ss_hot (4.72 on the first drawn core), 4.28 dB at ff_hot (4.81); 4.06
-and 4.14 dB at 3.1 GHz. The budget's F - 1 of at most 1.6 at 7 GHz at ss_hot is met at 3.1 GHz
-(1.59) and missed at 7 GHz (1.69, listed in signoff/pending as noise_budget_7g). At 7 GHz the
-output stage is still the largest part (followers and sinks 0.51, against 0.63), then M3
-(0.33) and the M1 group (M1 with M2, R2, Lb and L2: 0.40, against 0.58). The sinks now drive
-the other output through their gate capacitors, so their gm is signal as well as noise
-(doc/failures.md, item 63); the bleed is a fixed share of M3's current and the cascode keeps
-its gm. At 3.1 GHz M3's own term (0.54) is the largest, and L0 at 2.4 nH evens the band's two
+NF 4.29 dB at 7 GHz at ss_hot (4.72 on the first drawn core), 4.27 dB at ff_hot (4.81); 4.23
+and 4.14 dB at 3.1 GHz. The budget's F - 1 of at most 1.6 at 7 GHz at ss_hot is missed (1.68,
+listed in signoff/pending as noise_budget_7g). At 7 GHz the output stage is still the largest
+part (followers and sinks 0.51, against 0.63), then M3 (0.33) and the M1 group (M1 with M2, R2,
+Lb and L2: 0.38, against 0.58). The sinks now drive the other output through their gate
+capacitors, so their gm is signal as well as noise (doc/failures.md, item 63); the bleed is a fixed share of M3's current and the cascode keeps
+its gm. At 3.1 GHz M3's own term (0.55) is the largest, and L0 at 2.3 nH evens the band's two
 edges (doc/failures.md, item 68).

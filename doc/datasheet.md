@@ -7,7 +7,7 @@ and a cascoded common-source stage that senses the same node; the two drains car
 in antiphase and the common-gate device's channel noise in phase, so a differential output
 through a source-follower pair cancels that noise; each follower's current sink is driven from
 the other output, so that it adds its gm to the gain. The core (183.4 x 200.9 um) is drawn by
-hand; the five inductors (L0 2.4 nH, Lb 0.3 nH, L1 7 nH, L2 3 nH, L3 3.6 nH, Q = 8) sit outside
+hand; the five inductors (L0 2.3 nH, Lb 0.3 nH, L1 7 nH, L2 3 nH, L3 3.6 nH, Q = 8) sit outside
 it.
 
 **Not signed off.** The last sign-off run ends SIGNOFF OPEN: every binding row of the
@@ -20,7 +20,7 @@ resistances of blocks/blunc_routes.spice and the inductor model), **schematic** 
 hand-written blocks) or **model** (blunc/model.py, blunc/linearity.py).
 
 The figures and plots come from one sign-off run, `make signoff` on a clean clone of commit
-5da37bf (build/signoff/blunc: every bench at the five corners, 30 fixed-seed mismatch samples
+84f3532 (build/signoff/blunc: every bench at the five corners, 30 fixed-seed mismatch samples
 where a row asks for them), unless a line says otherwise. The model's figures are from the
 model bench of that run.
 
@@ -52,29 +52,29 @@ others are the project's own rows from its design review, or printed.
 
 | figure (bench) | limit | tt | ss_hot | ff_hot | ff_cold | ss_cold | margin | met |
 |---|---|---|---|---|---|---|---|---|
-| S11, worst in 3.1 to 7 GHz, dB (sp) | **at most -8** | -11.52 | -10.86 | -11.33 | -11.47 | -10.95 | 2.86 dB | yes |
-| Sds21, lowest in 3.1 to 7 GHz, dB (sp) | **at least 6** | 7.79 | 6.61 | 6.63 | 8.40 | 8.47 | 0.61 dB | yes |
-| NF, worst in 3.1 to 7 GHz, dB (noise) | **at most 4.5** | 3.61 | 4.30 | 4.28 | 3.20 | 3.00 | 0.20 dB | yes |
-| NF at 5 GHz, dB (noise) | - | 2.87 | 3.43 | 3.39 | 2.50 | 2.39 | - | - |
-| mu, lowest in 0.1 to 20 GHz (sp) | **above 1** | 1.315 | 1.281 | 1.291 | 1.353 | 1.297 | 0.281 | yes |
-| gain error of a -24 dBm tone at 5 GHz, dB (p1db) | **at most 1** | 0.134 | 0.145 | 0.142 | 0.143 | 0.174 | 0.83 dB | yes |
-| Sds21 at 5 GHz, dB (sp) | **6 to 40** | 12.51 | 11.16 | 11.14 | 13.37 | 13.01 | 5.14 dB | yes |
+| S11, worst in 3.1 to 7 GHz, dB (sp) | **at most -8** | -10.91 | -10.29 | -10.72 | -11.42 | -10.40 | 2.29 dB | yes |
+| Sds21, lowest in 3.1 to 7 GHz, dB (sp) | **at least 6** | 7.80 | 6.62 | 6.64 | 8.41 | 8.48 | 0.62 dB | yes |
+| NF, worst in 3.1 to 7 GHz, dB (noise) | **at most 4.5** | 3.60 | 4.29 | 4.27 | 3.18 | 3.07 | 0.21 dB | yes |
+| NF at 5 GHz, dB (noise) | - | 2.88 | 3.44 | 3.40 | 2.51 | 2.40 | - | - |
+| mu, lowest in 0.1 to 20 GHz (sp) | **above 1** | 1.315 | 1.282 | 1.291 | 1.353 | 1.297 | 0.282 | yes |
+| gain error of a -24 dBm tone at 5 GHz, dB (p1db) | **at most 1** | 0.134 | 0.145 | 0.142 | 0.142 | 0.173 | 0.83 dB | yes |
+| Sds21 at 5 GHz, dB (sp) | **6 to 40** | 12.50 | 11.15 | 11.13 | 13.37 | 13.00 | 5.13 dB | yes |
 | Sds21 at 5 GHz, spread over the corners | **at most 3 dB** | - | - | - | - | - | 0.76 dB (2.24 dB) | yes |
 | supply power, buffers and bias, mW (power) | **at most 18 at tt** | 16.92 | (14.88) | (15.27) | (18.84) | (14.93) | 1.08 mW | yes |
-| ring ratio after kicks (kick) | **at most 0.01** | 6.7e-4 | 6.6e-4 | 6.7e-4 | 6.7e-4 | 6.0e-4 | 0.0093 | yes |
-| stage currents 20 us after the ramp, worst error, % (startup) | **at most 10** | 4.26 | 2.98 | 4.57 | 5.17 | 2.96 | 4.8 % | yes |
-| bias lines' overshoot after a 10 % step, % (startup) | **at most 25** | 3.96 | 3.05 | 3.54 | 4.40 | 3.56 | 20.6 % | yes |
-| model NF minus extracted NF at 5 GHz, dB (model) | **at most 0.5** | 0.056 | 0.057 | 0.056 | 0.054 | 0.054 | 0.44 dB | yes |
-| two-tone IIP3 at 6 GHz, dBm (model, stretch) | **at least -10** | -3.79 | -3.46 | -3.06 | -3.97 | -4.47 | 5.5 dB | yes |
-| SFDR in 500 MHz, dB (model, printed) | - | 53.53 | 53.38 | 53.67 | 53.66 | 53.39 | - | - |
-| S11 to 10.6 GHz, dB (sp, stretch) | **at most -8** | -7.07 | -6.58 | -6.71 | -7.24 | -7.14 | -1.42 dB | no (printed) |
+| ring ratio after kicks (kick) | **at most 0.01** | 6.7e-4 | 6.6e-4 | 6.7e-4 | 6.8e-4 | 6.0e-4 | 0.0093 | yes |
+| stage currents 20 us after the ramp, worst error, % (startup) | **at most 10** | 4.35 | 2.98 | 4.66 | 5.27 | 3.06 | 4.7 % | yes |
+| bias lines' overshoot after a 10 % step, % (startup) | **at most 25** | 3.96 | 3.05 | 3.54 | 4.39 | 3.56 | 20.6 % | yes |
+| model NF minus extracted NF at 5 GHz, dB (model) | **at most 0.5** | 0.056 | 0.058 | 0.057 | 0.054 | 0.055 | 0.44 dB | yes |
+| two-tone IIP3 at 6 GHz, dBm (model, stretch) | **at least -10** | -3.79 | -3.45 | -3.05 | -3.97 | -4.47 | 5.5 dB | yes |
+| SFDR in 500 MHz, dB (model, printed) | - | 53.53 | 53.37 | 53.66 | 53.65 | 53.39 | - | - |
+| S11 to 10.6 GHz, dB (sp, stretch) | **at most -8** | -7.16 | -6.68 | -6.81 | -7.33 | -7.23 | -1.32 dB | no (printed) |
 | least Vds - Vdsat of the RF devices and sinks, mV (power, own row) | at least 100 | 187.1 | 114.6 | 114.9 | 219.1 | 117.9 | 14.6 mV | yes |
-| stage currents against their ratios of iref, % (power, own rows) | within 10 | -1.5 to +4.3 | -3.0 to +2.1 | -1.0 to +4.6 | -0.8 to +5.2 | -2.8 to +3.0 | 4.8 % | yes |
+| stage currents against their ratios of iref, % (power, own rows) | within 10 | -1.5 to +4.4 | -3.0 to +2.2 | -1.0 to +4.7 | -0.8 to +5.3 | -2.8 to +3.1 | 4.7 % | yes |
 | k = v(g3)/v(x) at 5 GHz (review_input, own row) | at least 0.85 | 0.895 | 0.910 | 0.907 | 0.877 | 0.906 | 0.027 | yes |
-| C at x, largest at 3.1, 5, 7 GHz, fF (review_input, own row) | at most 600 | 510 | 494 | 510 | 544 | 463 | 56 fF | yes |
-| largest phase imbalance, 3.1 to 7 GHz, deg (sp, own row) | at most 10 | 5.19 | 6.52 | 6.12 | 4.13 | 6.82 | 3.2 deg | yes |
-| largest gain imbalance, 3.1 to 7 GHz, dB (sp, own row) | at most 1 | 0.67 | 0.87 | 0.55 | 0.55 | 0.51 | 0.13 dB | yes |
-| model's M1-group term against the noise bench at 5 GHz, error % (model, own row) | at most 20 | 0.88 | 0.30 | 0.54 | 0.50 | 2.24 | 17.8 % | yes |
+| C at x, largest at 3.1, 5, 7 GHz, fF (review_input, own row) | at most 600 | 510 | 494 | 509 | 544 | 463 | 56 fF | yes |
+| largest phase imbalance, 3.1 to 7 GHz, deg (sp, own row) | at most 10 | 5.19 | 6.51 | 6.11 | 4.13 | 6.82 | 3.2 deg | yes |
+| largest gain imbalance, 3.1 to 7 GHz, dB (sp, own row) | at most 1 | 0.67 | 0.87 | 0.54 | 0.55 | 0.50 | 0.13 dB | yes |
+| model's M1-group term against the noise bench at 5 GHz, error % (model, own row) | at most 20 | 1.06 | 0.35 | 0.60 | 0.76 | 2.52 | 17.5 % | yes |
 | follower gain from d1 at 5 GHz (sf, printed) | 0.45 wanted | 0.534 | 0.496 | 0.515 | 0.558 | 0.538 | 0.046 | yes |
 
 Power is bound at tt only; the other corners' figures are in brackets.
@@ -85,7 +85,7 @@ at ss_hot; the extracted core's loss to it is the wiring and device metal of doc
 which the inductors and R3 were retuned against on the extraction (doc/failures.md, items 64 to
 69). What the benches leave out: the routes inside the core (g3 2.13 ohm, d3 0.21 ohm, M1's own
 rfin branch 2.31 ohm); the model puts them at 0.05 of F at 5 GHz at tt, almost all of it g3's
-(nf_5g_model_inner_db 3.04 against 2.93 dB at tt).
+(nf_5g_model_inner_db 3.05 against 2.93 dB at tt).
 
 ## Mismatch
 
@@ -93,17 +93,17 @@ rfin branch 2.31 ohm); the model puts them at 0.05 of F at 5 GHz at tt, almost a
 
 | figure | where | result | limit |
 |---|---|---|---|
-| Sds21, lowest in the band, dB | ss_hot | 6.40 to 6.74 | at least 6 (row mm_sds21: yes) |
-| NF, worst in the band, dB | ss_hot | 4.22 to 4.43 | at most 4.5 (row mm_nf: yes) |
+| Sds21, lowest in the band, dB | ss_hot | 6.41 to 6.75 | at least 6 (row mm_sds21: yes) |
+| NF, worst in the band, dB | ss_hot | 4.21 to 4.41 | at most 4.5 (row mm_nf: yes) |
 | supply power, mW | tt | 16.25 to 17.41 | at most 18 (row mm_power: yes) |
 | least Vds - Vdsat, mV | ss_cold | 109.9 to 128.7 | at least 100 (row mm_headroom: yes) |
-| gain imbalance at 5 GHz, dB (mean -3 sigma, +3 sigma) | tt | -1.09, -0.07 | printed |
+| gain imbalance at 5 GHz, dB (mean -3 sigma, +3 sigma) | tt | -1.09, -0.06 | printed |
 | phase imbalance at 5 GHz, deg (mean -3 sigma, +3 sigma) | tt | -3.75, -1.04 | printed |
 | stage current spread, sigma/mean: cg, boost, cs, sf | tt | 0.047, 0.037, 0.033, 0.021 | printed (0.04 wanted) |
 
 ## Plots
 
-Made by `make plots PLOT_LABEL="signoff run signoff/blunc.toml, commit 5da37bf, extracted core"`
+Made by `make plots PLOT_LABEL="signoff run signoff/blunc.toml, commit 84f3532, extracted core"`
 (blunc/plots.py) from build/signoff/blunc of that run; each plot carries that label.
 
 ![S11](s11.png)
@@ -115,7 +115,7 @@ Made by `make plots PLOT_LABEL="signoff run signoff/blunc.toml, commit 5da37bf, 
 ![balance](balance.png)
 
 The drawn core, placed by hand (183.4 x 200.9 um; `make layout-png`, from the GDS of commit
-5da37bf, which the run above extracted):
+84f3532, which the run above extracted):
 
 ![blunc_core](blunc_core.png)
 
@@ -138,30 +138,30 @@ is real. Each stage carries i = a1 v + a2 v^2 + a3 v^3 from a DC sweep at its bi
 included, into IIP3; SFDR = 2/3 (IIP3 - (-174 dBm/Hz + NF + 10 log10(500 MHz))), NF the model's
 at 5 GHz.
 
-Agreement with the extracted macro's own .noise at 5 GHz (same run): 0.054 to 0.057 dB at the
+Agreement with the extracted macro's own .noise at 5 GHz (same run): 0.054 to 0.058 dB at the
 five corners (row model_nf). Term by term at tt (the bench groups the macro's device-by-device
 .noise into the model's terms):
 
 | term | model | simulation |
 |---|---|---|
-| M1 (residual e = 0.38) | 0.048 | 0.049 |
-| M1's gate drive (M2, R2, Lb, L2, M1's gate resistor) | 0.049 | 0.049 |
-| R1, n1's route, L1 | 0.128 | 0.129 |
-| M3 and its source route | 0.347 | 0.321 |
+| M1 (residual e = 0.37) | 0.046 | 0.047 |
+| M1's gate drive (M2, R2, Lb, L2, M1's gate resistor) | 0.046 | 0.046 |
+| R1, n1's route, L1 | 0.129 | 0.129 |
+| M3 and its source route | 0.352 | 0.324 |
 | cascode | 0.068 | 0.070 |
-| bleed | 0.059 | 0.055 |
+| bleed | 0.059 | 0.056 |
 | R3, n3's route, L3 | 0.039 | 0.039 |
 | followers, sinks and their bias resistors | 0.129 | 0.128 |
 | the followers' gate resistors | 0.004 | 0.004 |
-| L0's losses, the gate resistors of M2 and M3 | 0.089 | 0.089 |
+| L0's losses, the gate resistors of M2 and M3 | 0.092 | 0.092 |
 | input route | 0.0004 | 0.0006 |
 | the rest (the bias block, the MIM capacitors' series resistance) | - | 0.004 |
 
 The model leaves out the bias lines and the capacitors' series resistance; its M3 term reads 8 %
-over the simulation's. The M1 group (M1 and its gate drive) is 0.10 at tt and 0.14 / 0.14 at
+over the simulation's. The M1 group (M1 and its gate drive) is 0.09 at tt and 0.13 / 0.13 at
 ss_hot / ff_hot, within the 0.2 that design review R3 budgets at 5 GHz (the noise bench reads
 0.40 at 7 GHz at ss_hot, doc/bandwidth.md). Row model_m1group holds the model's M1-group term
-within 20 % of the noise bench's (at most 2.2 % at the five corners), so that a model that
+within 20 % of the noise bench's (at most 2.5 % at the five corners), so that a model that
 drops M1's residual is caught. Noise at 5 GHz only: the model is not judged at the band edges.
 
 The transistor-level two-tone transient (`make twotone`, about 20 minutes) was not run on this

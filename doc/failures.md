@@ -369,11 +369,12 @@ extraction of the hand-placed core (commits 109f36f and 24141b8), unless said ot
     with R3 67 ohm, so R3 went back to 70 ohm (115 mV there, the gain imbalance at ss_hot 0.98 to
     0.87 dB, the phase imbalance at ss_cold 8.3 to 6.8 degrees). R2 at 265 ohm, to restore the
     boost's old R2 plus route, was tried and kept the phase imbalance 1.2 degrees higher.
-70. **The planted boost-loop fault barely rings on this design.** Lb at 40 nH (the plant that made
+70. **The planted boost-loop fault hardly rings on this design.** Lb at 40 nH (the plant that made
     the first design's loop ring) read a ring ratio of 0.0037 at ff_cold on commit 24141b8 (row
     ring: at most 0.01), and so did the other plants tried on copies there: Lb 3 and 10 nH, L2 30
     to 300 nH, 1 and 4 pF on d2 (0.0004 to 0.0054; kick bench at ff_cold and tt, extracted core),
     R2 twice and four times its length (0.0006 and 0.0008, schematic). With L0 2.4 nH, R3 70 ohm
-    and the redrawn supply routes (commit 5da37bf) the same plant reads 0.0107 at ff_cold and
-    the row catches it (sign-off run's faults check), by a small margin: the redesigned boost
-    (R2 245 ohm, M1 at 8 fingers, Lb 0.3 nH) leaves the loop well damped.
+    and the redrawn supply routes (commit 5da37bf) the plant read 0.0107 at ff_cold and the row
+    caught it; with L0 2.3 nH (commit 84f3532, item 68) it reads 0.0040 and the row does not. L0
+    is set by the noise figure, not by the fault: the redesigned boost (R2 245 ohm, M1 at 8
+    fingers, Lb 0.3 nH) leaves the loop well damped, and the fault stays in as a listed miss.

@@ -62,7 +62,7 @@ listed in signoff/pending (`sf_interdigitation`).
 
 `python3 -m blunc.wiring` sums the extracted C lines on each RF net (plates and device metal
 included); signoff/blunc_core.toml judges them against the architecture's budgets (rows
-wiring_* and couple_*, bench `wiring`). Extraction of commit 5da37bf (fF; the wiring bench of its sign-off run):
+wiring_* and couple_*, bench `wiring`). Extraction of commit 84f3532 (fF; the wiring bench of its sign-off run):
 
 | net | wiring | budget | what holds it |
 |---|---|---|---|
