@@ -34,7 +34,7 @@ lock:
 growth: deps
 	$(PYTHON) benches/growth.py
 
-# Once, outside CI: the benches at the crossings of the ranges that the five corners leave out.
+# Once, outside CI: the benches at four crossings of the ranges that the five corners leave out.
 crossings: deps
 	$(PYTHON) benches/crossings.py
 

@@ -1,4 +1,4 @@
-"""The crossings of the specification's ranges that the five locked corners leave out.
+"""Four crossings of the specification's ranges that the five locked corners leave out.
 
     python3 benches/crossings.py [--benches power,review_input,sf,sp,noise] [-j N]
 

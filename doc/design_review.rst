@@ -187,7 +187,7 @@ only, so its figures there are not judged.
      - every row held: Sds21 6.57 dB, NF 4.31 dB, headroom 131.8 mV, gain imbalance 0.88 dB,
        follower gain 0.497.
 
-Review of the drawn core (D1 to D8)
+Review of the drawn core (D1 to D9)
 -----------------------------------
 
 The findings of the review of the first drawn core, each with its fix on the hand-placed
@@ -274,6 +274,12 @@ repeats them on the final commit.
        ss_hot, S11 -9.5 / -9.1 dB with the kit's diodes and 70 fF of pad; this design's C at x
        is at most 544 fF (ff_cold), so the same load would take it to about 690 fF, over its
        600 fF budget: the input needs room made for them
+   * - D9
+     - docs overstated the 5 % iref tolerance and inner routes: at 47.5 uA, or with those routes,
+       NF misses 4.5 dB at ff, 1.32 V, 85 C
+     - low
+     - claims narrowed: README, datasheet, pending
+     - none; corners and crossings omit it
 
 The lesser findings: the core is now 183.4 x 200.9 um (36,835 um2, 25 % less than 190.5 x 256.6
 um), not the plan's 150 x 150 um (pending area_plan); the inner d3 route has one figure,

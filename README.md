@@ -89,10 +89,12 @@ group.
 | model's M1-group term against the noise bench at 5 GHz, error % (model, own row) | at most 20 | 1.06 | 0.35 | 0.60 | 0.76 | 2.52 | 17.5 % | yes |
 | follower gain from d1 at 5 GHz (sf, printed) | 0.45 wanted | 0.534 | 0.496 | 0.515 | 0.558 | 0.538 | 0.046 | yes |
 
-Power is bound at tt only; the other corners' figures are in brackets. The reference current's
-tolerance: 50 uA within 5 % (47.5 to 52.5 uA) holds power within 18 mW at tt; power follows
-iref at 0.33 mW a microampere (15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA, power bench at tt
-with `--at iref=45u,55u`, commit bcbf5a9, extracted core).
+Power is bound at tt only; the other corners' figures are in brackets. The tables' results are
+at a reference current of 50 uA. Within 5 % (47.5 to 52.5 uA) power at tt stays within 18 mW;
+power follows iref at 0.33 mW a microampere (15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA, power
+bench at tt with `--at iref=45u,55u`, commit bcbf5a9, extracted core). Not every row holds over
+that range: at 47.5 uA NF misses its 4.5 dB limit with fast devices at 1.32 V and 85 C (passives
+bcs), a corner that neither the five corners nor `make crossings` include.
 
 Under mismatch (30 fixed samples, same run): Sds21's lowest sample 6.41 dB at ss_hot (row
 mm_sds21, at least 6: yes); NF's highest sample 4.41 dB at ss_hot (row mm_nf, at most 4.5: yes);
@@ -156,7 +158,7 @@ Two commands, each installing the Python packages it needs (`requirements.txt`) 
 
 While designing, one bench at one corner: `make sim BENCH=noise CORNER=tt`. Once, outside CI:
 `make growth` (the schematic with 20 % more gate capacitance at the RF devices), `make
-crossings` (the crossings of the ranges that the five corners leave out) and `make twotone`
+crossings` (four crossings of the ranges that the five corners leave out) and `make twotone`
 (the two-tone transient that checks the model's IIP3).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command),

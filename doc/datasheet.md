@@ -39,7 +39,7 @@ model bench of that run.
 | condition | range |
 |---|---|
 | supplies (all five pins at one voltage) | 1.08 to 1.32 V, 1.2 V typical |
-| reference current | 50 uA into iref, within 5 % (power at tt 16.03 to 17.67 mW over 47.5 to 52.5 uA, from 15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA: power bench at tt with `--at iref`, commit bcbf5a9, extracted) |
+| reference current | 50 uA into iref; the results on this sheet are at 50 uA, except the power figures in this row. Within 5 % (47.5 to 52.5 uA) power at tt stays within 18 mW (16.03 to 17.67 mW, from 15.20 / 16.85 / 18.49 mW at 45 / 50 / 55 uA: power bench at tt with `--at iref`, commit bcbf5a9, extracted). Not every row holds over that range: at 47.5 uA NF misses its 4.5 dB limit with fast devices at 1.32 V and 85 C (passives bcs), a corner that neither the five corners nor `make crossings` include |
 | temperature | -20 to 85 C |
 | source and loads | 50 ohm source; 50 ohm from each output to ground (100 ohm differential) |
 | process corners signed off | tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -20 C), ss_cold (1.08 V, -20 C) |
@@ -85,7 +85,10 @@ at ss_hot; the extracted core's loss to it is the wiring and device metal of doc
 which the inductors and R3 were retuned against on the extraction (doc/failures.md, items 64 to
 69). What the benches leave out: the routes inside the core (g3 2.13 ohm, d3 0.21 ohm, M1's own
 rfin branch 2.31 ohm); the model puts them at 0.05 of F at 5 GHz at tt, almost all of it g3's
-(nf_5g_model_inner_db 3.05 against 2.93 dB at tt).
+(nf_5g_model_inner_db 3.05 against 2.93 dB at tt). They are not a small cost everywhere: with
+these routes in series with the devices' pins, NF misses its 4.5 dB limit at fast devices,
+1.32 V and 85 C (passives bcs), a corner that neither the five corners nor `make crossings`
+include (pending `wire_resistance_inner`).
 
 ## Mismatch
 
